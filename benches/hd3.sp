@@ -17,6 +17,8 @@ set wr_singlescale
 set wr_vecnames
 tran 1n 12u 0 2n
 let vout = v(outp)-v(outn)
-wrdata hd3.dat vout
+let vcm = (v(outp)+v(outn))/2
+let vref = v(vocm)
+wrdata hd3.dat vout vcm vref
 .endc
 .end

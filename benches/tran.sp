@@ -1,10 +1,12 @@
 fda power-up and 100 kHz sine, transient
 .include $ROOT/benches/fixture.spice
+.param vocm = 0.9
 
 * supply, reference, vocm and source common mode ramp together over 1 us
+* The source common mode stays at 0.9 V when a run moves vocm.
 Vdd vdd 0 pwl(0 0 1u {vdd})
 Iref vdd ibias pwl(0 0 1u 20u)
-Vocm vocmsrc 0 pwl(0 0 1u 0.9)
+Vocm vocmsrc 0 pwl(0 0 1u {vocm})
 Vcm cm 0 pwl(0 0 1u 0.9)
 
 * 100 kHz, 0.1 V peak differential at the source for 0.8 Vpp out, from 30 us

@@ -80,3 +80,64 @@ def test_window_outside_the_record_raises():
     time = np.linspace(0, 1e-3, 11)
     with pytest.raises(MeasureError, match="not inside"):
         transient.window_mean(time, time, 0.5e-3, 2e-3)
+
+
+def test_peak_to_peak_of_a_sine_is_twice_its_amplitude():
+    time = np.union1d(np.linspace(0, 20e-6, 20001), [3.3333e-6, 7.7777e-6])
+    cm = 0.9 + 0.015 * np.sin(2 * math.pi * 2e5 * time)
+    assert transient.peak_to_peak(time, cm, 10e-6, 20e-6) == pytest.approx(0.030, rel=1e-4)
+
+
+def test_window_extremes_interpolate_the_ends():
+    time = np.linspace(0, 10, 11)
+    assert transient.window_extremes(time, 3 * time + 1, 2.5, 6.25) == pytest.approx((8.5, 19.75))
+    assert transient.window_extremes(time, -3 * time, 2.5, 6.25) == pytest.approx((-18.75, -7.5))
+    assert transient.peak_to_peak(time, -3 * time, 2.5, 6.25) == pytest.approx(11.25)
+
+
+def test_last_periods_end_at_the_record_end():
+    time = np.linspace(0, 80e-6, 8001)
+    start, stop = transient.last_periods(time, 1e5, 2)
+    assert (start, stop) == pytest.approx((60e-6, 80e-6))
+
+
+def test_last_periods_longer_than_the_record_raise():
+    time = np.linspace(0, 15e-6, 1501)
+    with pytest.raises(MeasureError, match="2 periods"):
+        transient.last_periods(time, 1e5, 2)
+    with pytest.raises(MeasureError, match="whole number"):
+        transient.last_periods(time, 1e5, 1.5)
+
+
+def release_record(start=-1.7, final=0.4, release=5e-6, end=25e-6, tau=TAU):
+    time = np.union1d(np.linspace(0, end, 25001), [release])
+    signal = np.where(time < release, start, final + (start - final) * np.exp(-(time - release) / tau))
+    return time, signal
+
+
+@pytest.mark.parametrize("start, final", [(-1.7, 0.4), (1.7, -0.4)])
+def test_recovery_of_an_exponential(start, final):
+    time, signal = release_record(start, final)
+    expected = TAU * math.log(abs(start - final) / 0.004)
+    assert transient.recovery_time(time, signal, 5e-6, 0.004, 1e-6) == pytest.approx(expected, rel=1e-3)
+
+
+def test_recovery_counts_from_the_release_not_the_record_start():
+    time, signal = release_record()
+    later = transient.recovery_time(time + 2e-6, signal, 7e-6, 0.004, 1e-6)
+    assert later == pytest.approx(transient.recovery_time(time, signal, 5e-6, 0.004, 1e-6), rel=1e-9)
+
+
+def test_recovery_inside_the_final_window_raises():
+    time, signal = release_record(end=15e-6, tau=0.1e-6)
+    with pytest.raises(MeasureError, match="inside the final window"):
+        transient.recovery_time(time, signal, 5e-6, 0.004, 9.5e-6)
+
+
+def test_recovery_with_bad_release_or_record_raises():
+    time, signal = release_record()
+    with pytest.raises(MeasureError, match="leaves no record"):
+        transient.recovery_time(time, signal, 24.5e-6, 0.004, 1e-6)
+    signal[100] = np.nan
+    with pytest.raises(MeasureError, match="not finite"):
+        transient.recovery_time(time, signal, 5e-6, 0.004, 1e-6)
