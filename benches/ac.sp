@@ -21,7 +21,7 @@ let cmc = v(xdut.xcore.cmc)
 let pbias = v(xdut.xcore.pbias)
 let nbias = v(xdut.xcore.nbias)
 let outcm = (v(outp)+v(outn))/2
-let cmfb_source = v(xdut.xcore.xcmfb.sa)
+let cmfb_source = v(xdut.xcore.xcmfb.sa1)
 let reference = v(ibias)
 let pcas = v(xdut.xcore.xbias.pc)
 let pcas_source = v(xdut.xcore.xbias.x4)

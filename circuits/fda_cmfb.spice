@@ -1,23 +1,57 @@
-* fda_cmfb: two-pair common-mode sense with a PMOS diode onto cmc
-.subckt fda_cmfb outp outn vocm cmc nb vdd vss
+* fda_cmfb: two degenerated pairs on level-shifted outputs, boosted diode onto cmc
+.subckt fda_cmfb outp outn vocm cmc nbias vdd vss
 
-* pair on outp, 20 uA tail
-* 8/0.5 at 1.25 uA/um, near weak inversion, holds the sources at 0.165 V at
-* ss_cold, where the 10/1 tail unit needs 0.10 V
-XMCA1 cmc outp sa vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMCA2 cmr vocm sa vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMTA sa nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* level shift, a fifth of the way to vdd
+* Each output and vocm sense through the same 50k/200k divider, so vdd cancels.
+* The pairs' gates then sit near 1.06 V, where neither their tails at the
+* output troughs nor their drains at the peaks leave saturation, and vocm can
+* go down to 0.8 V at ss_cold. The MIMs in the resistor ratio keep the sense
+* nodes fast: without them the CM margin was 38 degrees.
+XRTP vdd gp vss sky130_fd_pr__res_high_po w=1 l=615
+XRBP outp gp vss sky130_fd_pr__res_high_po w=1 l=154
+XCTP vdd gp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCBP outp gp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XRTN vdd gn vss sky130_fd_pr__res_high_po w=1 l=615
+XRBN outn gn vss sky130_fd_pr__res_high_po w=1 l=154
+XCTN vdd gn sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+XCBN outn gn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+XRTR vdd gr vss sky130_fd_pr__res_high_po w=1 l=615
+XRBR vocm gr vss sky130_fd_pr__res_high_po w=1 l=154
+
+* pair on outp, split 40 uA tails
+* 3.2 kOhm between the sources holds each pair linear over the 0.32 V of
+* sensed swing, so the CM loop gain no longer collapses at the output peaks.
+* The tails copy nbias, the stage-1 tail reference taken at a similar Vds, so
+* the CMFB current tracks the pair current it has to balance.
+XMA1 cmc gp sa1 vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMA2 cmr gr sa2 vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XRDA sa1 sa2 vss sky130_fd_pr__res_high_po w=1 l=9.7
+XMTA1 sa1 nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMTA2 sa2 nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * pair on outn
-XMCB1 cmc outn sb vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMCB2 cmr vocm sb vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMTB sb nb vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMB1 cmc gn sb1 vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XMB2 cmr gr sb2 vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XRDB sb1 sb2 vss sky130_fd_pr__res_high_po w=1 l=9.7
+XMTB1 sb1 nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XMTB2 sb2 nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* diodes, 20 uA each at balance
-* 4/0.5 keeps the gate area on cmc small. The reference side gets a diode of
-* its own, so both sides of each pair see the same Vds and the pairs add no
-* systematic offset.
-XMCD cmc cmc vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMCR cmr cmr vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* diodes, 80 uA each at balance, about 1 uA/um
+* The low density raises cmc to 0.5 V or more at ss_cold, above the pairs'
+* sources. L = 0.35, the same as the stage-1 CMFB loads, keeps the ratio and
+* the gate load on cmc small, and the width centres the settled output CM on
+* vocm over the corners.
+XMCR cmr cmr vdd vdd sky130_fd_pr__pfet_01v8 w=84 l=0.35 nf=8 ad=12.18 as=12.18 pd=100 ps=100
+
+* cmc keeps 0.3 of its diode and takes the rest as a copy of cmr, which moves
+* the other way under a common-mode error. That multiplies the pairs' effective
+* transconductance by 5.7 at DC, and holds the settled output CM within 5 mV of
+* vocm over the corners and crossings despite the degeneration. The copy's gate
+* is filtered at 1.6 MHz, so above that the boost falls to 3.3 and the CM loop
+* keeps 60 degrees.
+XMCD cmc cmc vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.35 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
+XRFM cmr cmf vss sky130_fd_pr__res_high_po w=1 l=308
+XCFM cmf vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+XMCM cmc cmf vdd vdd sky130_fd_pr__pfet_01v8 w=59 l=0.35 nf=1 ad=17.11 as=17.11 pd=118.58 ps=118.58
 
 .ends fda_cmfb

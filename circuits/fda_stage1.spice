@@ -10,7 +10,9 @@ XM2 o1p inn tail vss sky130_fd_pr__nfet_01v8 w=1440 l=0.25 nf=72 ad=208.8 as=208
 * neutralizers, half width, source and drain on the opposite drain
 * Their gate overlap (two edges of W/2) matches the Cgd of the pair device, and
 * the opposite drain swings in antiphase, so the Miller charge cancels.
-* Vgs is Vin minus Vo1, 0.04 to 0.3 V over the corners, so they stay in cutoff.
+* Vgs is Vin minus Vo1, 0.02 to 0.33 V over the corners and crossings (the top at
+* sf, 1.71 V, -20 C), well under their threshold of 0.8 V or more. Under a large input
+* overdrive o1 falls towards 0.1 V and they invert, which costs some recovery time.
 XMN1 o1p inp o1p vss sky130_fd_pr__nfet_01v8 w=720 l=0.25 nf=36 ad=104.4 as=104.4 pd=722 ps=722
 XMN2 o1n inn o1n vss sky130_fd_pr__nfet_01v8 w=720 l=0.25 nf=36 ad=104.4 as=104.4 pd=722 ps=722
 
@@ -40,9 +42,10 @@ XMTR2 tr2 nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=2
 XMLFP o1p pbias vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=1 nf=9 ad=13.05 as=13.05 pd=98 ps=98
 XMLFN o1n pbias vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=1 nf=9 ad=13.05 as=13.05 pd=98 ps=98
 
-* CMFB load share, 4.5 times the CMFB diode at its own Vsd
-* L = 0.5 keeps the gate load on cmc small, so the cmc pole sits far above the CM crossover.
-XMLCP o1p cmc vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=0.5 nf=3 ad=2.03 as=2.03 pd=24 ps=24
-XMLCN o1n cmc vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=0.5 nf=3 ad=2.03 as=2.03 pd=24 ps=24
+* CMFB load share, 80/0.35 at about 1.1 uA/um
+* The width centres the settled output CM on vocm over the corners, and the low
+* density matches the CMFB diodes. L = 0.35 keeps the gate load on cmc small.
+XMLCP o1p cmc vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.35 nf=8 ad=11.6 as=11.6 pd=96 ps=96
+XMLCN o1n cmc vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.35 nf=8 ad=11.6 as=11.6 pd=96 ps=96
 
 .ends fda_stage1
