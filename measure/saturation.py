@@ -15,12 +15,11 @@ threshold and must stay in.
 """
 
 import argparse
-import math
 import re
 import sys
 from typing import NamedTuple
 
-from measure import MeasureError, cli
+from measure import MeasureError, cli, finite_number
 
 OFF_MARGIN_V = 0.300
 GROUND = "0"
@@ -61,14 +60,6 @@ class Survey(NamedTuple):
 _LINE_NUMBER = re.compile(r"^\s*\d+\s*:\s*")
 
 
-def _number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise MeasureError(f"{where}: {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise MeasureError(f"{where}: {text} is not finite")
-    return value
 
 
 def parse_listing(text):
@@ -134,7 +125,7 @@ def parse_voltages(text):
         name, separator, value = line.partition(" = ")
         if not separator:
             raise MeasureError(f"voltage line {number}: cannot read {line.strip()!r}")
-        voltages[name.strip().lower()] = _number(value.strip(), f"voltage line {number}")
+        voltages[name.strip().lower()] = finite_number(value.strip(), f"voltage line {number}")
     if not voltages:
         raise MeasureError("the voltage report is empty")
     return voltages
@@ -151,7 +142,7 @@ def _voltage(voltages, node, device):
 def _parameter(values, name, device):
     if name not in values:
         raise MeasureError(f"show gives no {name} for {device}")
-    return _number(values[name], f"{name} of {device}")
+    return finite_number(values[name], f"{name} of {device}")
 
 
 def survey(devices, models, shown, voltages):

@@ -6,12 +6,11 @@ column. A complex vector takes two adjacent columns, real then imaginary, and it
 printed in the header once for each of them, which is how we tell complex from real.
 """
 
-import math
 import os
 
 import numpy as np
 
-from measure import MeasureError
+from measure import MeasureError, finite_number
 
 
 class Record(dict):
@@ -114,13 +113,7 @@ def read(path, names=None, complex_data=None):
         if len(fields) != width:
             raise MeasureError(f"{path}:{number}: {len(fields)} columns, the header has {width}")
         for column, field in enumerate(fields):
-            try:
-                value = float(field)
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: {field!r} is not a number") from None
-            if not math.isfinite(value):
-                raise MeasureError(f"{path}:{number}: {header_names[column]} is {field}")
-            table[row, column] = value
+            table[row, column] = finite_number(field, f"{path}:{number}: {header_names[column]}")
 
     vectors = {scale_name: table[:, 0].copy()}
     for name, index, span in layout:
