@@ -2,20 +2,24 @@
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := tran tran_late ac stb_dm stb_cm hd3 noise cm2dm cin
+BENCHES := tran tran_late ac stb_dm stb_cm hd3 noise cm2dm cin op mismatch overdrive
 CORNER ?= tt
 
 # a failing command inside a pipe must fail the target
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all build build-folder test check sim signoff pair-noise hd3-ss-hot plots results clean
+.PHONY: all build layout build-folder test check sim signoff pair-noise hd3-ss-hot plots results clean
 
 all: build
 
-# nothing is compiled yet; the configurations must read
-build:
+# fda_stage1 drawn from its script, and the configurations must read
+build: layout
 	@for config in $(CONFIGS); do signoff validate $$config || exit 1; done
+
+# fda_stage1 drawn from its script: GDS under build/gds, picture in doc/plots
+layout:
+	$(PYTHON) layout/fda_stage1.py
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -53,3 +57,26 @@ clean:
 
 build-folder:
 	@mkdir -p build
+
+# crossings and schematic against extraction, outside CI
+# signoff sim exits 1 on a missed row, and the table is written before the target fails.
+.PHONY: crossings compare
+
+crossings: | build-folder
+	@benches=$$($(PYTHON) doc/values.py benches signoff/fda.toml) || exit 1; \
+	corners=$$($(PYTHON) doc/values.py corners char/crossings.toml) || exit 1; \
+	jobs=$$(nproc); \
+	echo "signoff sim char/crossings.toml $$benches at the crossings, mismatch rows left out (--samples 0)"; \
+	status=0; \
+	signoff sim char/crossings.toml $$benches --corner $$corners --samples 0 -j $$jobs --out build/crossings || status=1; \
+	$(PYTHON) doc/crossings.py || exit 1; \
+	exit $$status
+
+compare: | build-folder
+	@benches=$$($(PYTHON) doc/values.py benches signoff/fda.toml) || exit 1; \
+	jobs=$$(nproc); \
+	status=0; \
+	signoff sim signoff/fda.toml $$benches --schematic -j $$jobs --out build/compare/schematic || status=1; \
+	signoff sim signoff/fda.toml $$benches -j $$jobs --out build/compare/extracted || status=1; \
+	$(PYTHON) doc/compare.py || exit 1; \
+	exit $$status

@@ -15,6 +15,10 @@ FREQUENCY = 100e3
 # fda_stage1 comes from signoff's netlist, drawn or not; the rest are schematics
 SCHEMATIC_CELLS = ["fda_bias", "fda_stage2", "fda_cmfb", "fda_feedback", "fda_core"]
 
+# neutralizers: gate on an input, source and drain on a stage-1 output
+INPUTS = ("inp", "inn")
+OUTPUTS = ("o1p", "o1n")
+
 BENCH = """
 Vdd vdd 0 {vdd}
 Iref vdd ibias 20u
@@ -78,10 +82,15 @@ def main(argv=None):
     folder = cli.run_folder()
     netlist = Path(cli.environment("SIGNOFF_NETLIST"))
 
+    # An extracted netlist has one device a finger and keeps its dummies, so the removal is held
+    # to the schematic's two neutralizers by finger count and total width.
     stripped = folder / "netlist_without_neutralizers.spice"
-    text, count = admittance.strip_shorted_devices(netlist.read_text(), "fda_stage1")
-    if count != 2:
-        raise MeasureError(f"expected the two neutralizers in fda_stage1, found {count}")
+    text, found = admittance.strip_neutralizers(netlist.read_text(), "fda_stage1", INPUTS, OUTPUTS)
+    schematic = (ROOT / "circuits" / "fda_stage1.spice").read_text()
+    _, reference = admittance.strip_neutralizers(schematic, "fda_stage1", INPUTS, OUTPUTS)
+    if reference[0] != 2:
+        raise MeasureError(f"expected the two neutralizers in the schematic of fda_stage1, found {reference[0]}")
+    admittance.check_neutralizers(found, reference)
     stripped.write_text(text)
 
     with_record = simulate(folder, "with", netlist)

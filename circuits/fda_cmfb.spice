@@ -3,10 +3,10 @@
 
 * level shift, a fifth of the way to vdd
 * Each output and vocm sense through the same 50k/200k divider, so vdd cancels.
-* The pairs' gates then sit near 1.06 V, where neither their tails at the
+* The pairs' gates then sit at 1.06 to 1.10 V, where neither their tails at the
 * output troughs nor their drains at the peaks leave saturation, and vocm can
 * go down to 0.8 V at ss_cold. The MIMs in the resistor ratio keep the sense
-* nodes fast: without them the CM margin was 38 degrees.
+* nodes fast. Without them an earlier version lost 10 degrees of CM margin.
 XRTP vdd gp vss sky130_fd_pr__res_high_po w=1 l=615
 XRBP outp gp vss sky130_fd_pr__res_high_po w=1 l=154
 XCTP vdd gp sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -37,7 +37,7 @@ XMTB1 sb1 nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=4
 XMTB2 sb2 nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * diodes, 80 uA each at balance, about 1 uA/um
-* The low density raises cmc to 0.5 V or more at ss_cold, above the pairs'
+* The low density raises cmc to 0.58 V at ss_cold, above the pairs'
 * sources. L = 0.35, the same as the stage-1 CMFB loads, keeps the ratio and
 * the gate load on cmc small, and the width centres the settled output CM on
 * vocm over the corners.
@@ -48,7 +48,7 @@ XMCR cmr cmr vdd vdd sky130_fd_pr__pfet_01v8 w=84 l=0.35 nf=8 ad=12.18 as=12.18 
 * transconductance by 5.7 at DC, and holds the settled output CM within 5 mV of
 * vocm over the corners and crossings despite the degeneration. The copy's gate
 * is filtered at 1.6 MHz, so above that the boost falls to 3.3 and the CM loop
-* keeps 60 degrees.
+* keeps 58 degrees or more over the corners and crossings.
 XMCD cmc cmc vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.35 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XRFM cmr cmf vss sky130_fd_pr__res_high_po w=1 l=308
 XCFM cmf vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22

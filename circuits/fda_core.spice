@@ -6,5 +6,5 @@ Xbias ibias nb nbias pbias vdd vss fda_bias
 Xstage1 inp inn o1p o1n nbias cmc pbias vdd vss fda_stage1
 Xstage2 o1p o1n outp outn nb vdd vss fda_stage2
 Xcmfb outp outn vocm cmc nbias vdd vss fda_cmfb
-Xwires inp inn o1p o1n cmc outp outn vss fda_core_wires
+Xwires cmc outp outn vss fda_core_wires
 .ends fda_core

@@ -11,7 +11,7 @@ XM2 o1p inn tail vss sky130_fd_pr__nfet_01v8 w=1440 l=0.25 nf=72 ad=208.8 as=208
 * Their gate overlap (two edges of W/2) matches the Cgd of the pair device, and
 * the opposite drain swings in antiphase, so the Miller charge cancels.
 * Vgs is Vin minus Vo1, 0.02 to 0.33 V over the corners and crossings (the top at
-* sf, 1.71 V, -20 C), well under their threshold of 0.8 V or more. Under a large input
+* sf, 1.71 V, -20 C), well under their threshold of about 0.8 V. Under a large input
 * overdrive o1 falls towards 0.1 V and they invert, which costs some recovery time.
 XMN1 o1p inp o1p vss sky130_fd_pr__nfet_01v8 w=720 l=0.25 nf=36 ad=104.4 as=104.4 pd=722 ps=722
 XMN2 o1n inn o1n vss sky130_fd_pr__nfet_01v8 w=720 l=0.25 nf=36 ad=104.4 as=104.4 pd=722 ps=722

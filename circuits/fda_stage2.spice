@@ -16,10 +16,11 @@ XMS2P outp nb vss vss sky130_fd_pr__nfet_01v8 w=200 l=1 nf=20 ad=29 as=29 pd=210
 XMS2N outn nb vss vss sky130_fd_pr__nfet_01v8 w=200 l=1 nf=20 ad=29 as=29 pd=210 ps=210
 
 * Miller branch, o1p drives outn
-* Rz of 1.4/gm2 at ss_cold puts the zero in the left half plane near the
-* output pole. At 1/gm2 the zero sat in the right half plane, and it moved
-* with the resistor corner. Cc of 4.6 pF puts gm1/(2 pi Cc) near 90 MHz at
-* tt, for a closed-loop bandwidth of 12.6 MHz at the slow end.
+* Rz of about 390 Ohm is 1.5 to 1.9 times 1/gm2 over the corners, so the zero
+* sits in the left half plane. The first cut's 290 Ohm was under 1/gm2, and its
+* right-half-plane zero moved with the resistor corner: 60 degrees of DM margin
+* with R and C low against 72 with them high. Cc of 4.6 pF puts the DM
+* crossover at 15 to 22 MHz over the corners.
 XRZP o1n zp vss sky130_fd_pr__res_high_po w=2 l=2.4
 XCCP zp outp sky130_fd_pr__cap_mim_m3_1 w=48 l=48
 XRZN o1p zn vss sky130_fd_pr__res_high_po w=2 l=2.4

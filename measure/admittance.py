@@ -73,10 +73,11 @@ def cin_ratio(c_with, c_without):
 
 _INLINE_COMMENT = re.compile(r"(;|\s\$|\s//).*")
 _EQUALS = re.compile(r"\s*=\s*")
+_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(u|um)?$", re.IGNORECASE)
 
 
-def _device_is_shorted(words):
-    """True for a MOS instance (X or M, model name containing 'fet') whose drain is its source."""
+def _mos(words):
+    """Nodes (drain, gate, source, bulk) and parameters of a MOS instance (X or M, model containing 'fet'), else None."""
     positional = []
     for word in words:
         if "=" in word or word.lower() == "params:":
@@ -84,24 +85,34 @@ def _device_is_shorted(words):
         positional.append(word)
     if words[0][0].lower() == "m":
         if len(positional) < 6:
-            return False
+            return None
         nodes, model = positional[1:5], positional[5]
     else:
         if len(positional) < 5:
-            return False
+            return None
         nodes, model = positional[1:-1], positional[-1]
-    return "fet" in model.lower() and nodes[0].lower() == nodes[2].lower()
+    if "fet" not in model.lower() or len(nodes) != 4:
+        return None
+    parameters = {}
+    for word in words[len(positional):]:
+        name, _, value = word.partition("=")
+        parameters[name.lower()] = value
+    return [node.lower() for node in nodes], parameters
 
 
-def strip_shorted_devices(netlist_text, subckt=None):
-    """Remove every MOS instance whose drain and source are one node.
+def _device_is_shorted(words):
+    """True for a MOS instance whose drain is its source."""
+    mos = _mos(words)
+    return mos is not None and mos[0][0] == mos[0][2]
 
-    With subckt given, only instances directly inside that .subckt are removed. Returns the new
-    text and the number of instances removed.
+
+def _instances(netlist_text, subckt):
+    """The lines and the words of every instance statement, with the .subckt that holds it.
+
+    Continuation lines join their statement; comment and blank lines belong to none, so they stay
+    even inside a removed instance. Raises when the netlist does not nest or lacks the .subckt.
     """
     lines = netlist_text.splitlines(keepends=True)
-
-    # Comment and blank lines belong to no statement, so they stay even inside a removed instance.
     statements = []
     for number, line in enumerate(lines):
         stripped = line.strip()
@@ -117,8 +128,7 @@ def strip_shorted_devices(netlist_text, subckt=None):
     target = subckt.lower() if subckt else None
     found = target is None
     stack = []
-    removed = set()
-    count = 0
+    instances = []
     for statement in statements:
         parts = [_INLINE_COMMENT.sub("", " " + lines[index].strip().lstrip("+")) for index in statement]
         words = _EQUALS.sub("=", " ".join(parts)).split()
@@ -135,20 +145,87 @@ def strip_shorted_devices(netlist_text, subckt=None):
                 raise MeasureError(f"line {statement[0] + 1}: .ends without a .subckt")
             stack.pop()
         elif keyword[0] in "xm":
-            in_scope = target is None or (stack and stack[-1] == target)
-            if in_scope and _device_is_shorted(words):
-                removed.update(statement)
-                count += 1
+            if target is None or (stack and stack[-1] == target):
+                instances.append((statement, words))
 
     if stack:
         raise MeasureError(f".subckt {stack[-1]} has no .ends")
     if not found:
         raise MeasureError(f"the netlist has no .subckt {subckt}")
+    return lines, instances
+
+
+def _without(lines, removed):
+    return "".join(line for number, line in enumerate(lines) if number not in removed)
+
+
+def strip_shorted_devices(netlist_text, subckt=None):
+    """Remove every MOS instance whose drain and source are one node.
+
+    With subckt given, only instances directly inside that .subckt are removed. Returns the new
+    text and the number of instances removed.
+    """
+    lines, instances = _instances(netlist_text, subckt)
+    removed = set()
+    count = 0
+    for statement, words in instances:
+        if _device_is_shorted(words):
+            removed.update(statement)
+            count += 1
     if count == 0:
         where = f" in .subckt {subckt}" if subckt else ""
         raise MeasureError(f"no MOS instance with drain and source on one node{where}")
-    kept = "".join(line for number, line in enumerate(lines) if number not in removed)
-    return kept, count
+    return _without(lines, removed), count
+
+
+def _size(parameters, name, default=None):
+    value = parameters.get(name, default)
+    if value is None:
+        raise MeasureError(f"a neutralizer has no {name}=")
+    match = _NUMBER.match(str(value))
+    if not match:
+        raise MeasureError(f"a neutralizer has {name}={value}, which is not a number in um")
+    return float(match.group(1))
+
+
+def strip_neutralizers(netlist_text, subckt, gates, outputs):
+    """Remove the neutralizers: MOS instances in subckt with the gate on one of gates and
+    source and drain both on one of outputs.
+
+    Works on schematic devices (w is the total width, nf the fingers) and on extracted fingers
+    alike, and leaves dummies on a rail alone. Returns the new text and (instances, fingers,
+    total width in um), where each instance counts nf fingers times m.
+    """
+    gates = {gate.lower() for gate in gates}
+    outputs = {output.lower() for output in outputs}
+    lines, instances = _instances(netlist_text, subckt)
+    removed = set()
+    count = fingers = width = 0
+    for statement, words in instances:
+        mos = _mos(words)
+        if mos is None:
+            continue
+        (drain, gate, source, _), parameters = mos
+        if drain == source and drain in outputs and gate in gates:
+            copies = _size(parameters, "m", 1)
+            removed.update(statement)
+            count += 1
+            fingers += round(_size(parameters, "nf", 1) * copies)
+            width += _size(parameters, "w") * copies
+    if count == 0:
+        raise MeasureError(f"no neutralizer (gate on {'/'.join(sorted(gates))}, source and drain on "
+                           f"one of {'/'.join(sorted(outputs))}) in .subckt {subckt}")
+    return _without(lines, removed), (count, fingers, width)
+
+
+def check_neutralizers(found, reference, tolerance=0.01):
+    """Hold the neutralizers removed from a netlist to those of its schematic: equal fingers, width within 1%."""
+    _, fingers, width = found
+    _, reference_fingers, reference_width = reference
+    if fingers != reference_fingers:
+        raise MeasureError(f"removed {fingers} neutralizer fingers, the schematic has {reference_fingers}")
+    if abs(width - reference_width) > tolerance * reference_width:
+        raise MeasureError(f"removed {width:g} um of neutralizer width, the schematic has {reference_width:g} um")
 
 
 def _capacitance(path, args):

@@ -162,3 +162,76 @@ def test_command_line_strip_failure(tmp_path, capsys):
     assert admittance.main(["strip", str(source), str(tmp_path / "out.spice"), "--subckt", "amp"]) != 0
     assert "no .subckt amp" in capsys.readouterr().err
     assert not (tmp_path / "out.spice").exists()
+
+
+FINGERS = """* one device a finger, as Magic extracts it
+.subckt fda_stage1 inp inn o1p o1n vdd vss
+X0 tail inp o1n vss sky130_fd_pr__nfet_01v8 ad=2.8 pd=20.28 as=2.8 ps=20.28 w=20 l=0.25
+X1 o1p inp o1p vss sky130_fd_pr__nfet_01v8 ad=2.8 pd=20.28 as=403.2 ps=2920.32 w=20 l=0.25
+X2 o1n inn o1n vss sky130_fd_pr__nfet_01v8 ad=2.8 pd=20.28 as=0 ps=0 w=20 l=0.25
+X3 vss vss vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.25
+X4 O1P INP O1P vss sky130_fd_pr__nfet_01v8 w=20 l=0.25
+X5 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1
+X6 o1n vss o1n vss sky130_fd_pr__nfet_01v8 w=20 l=0.25
+X7 o1n inn o1n vss sky130_fd_pr__nfet_01v8
++ w=20 l=0.25
+.ends fda_stage1
+
+.subckt other inp o1p vss
+X0 o1p inp o1p vss sky130_fd_pr__nfet_01v8 w=20 l=0.25
+.ends other
+"""
+
+SCHEMATIC = """.subckt fda_stage1 inp inn o1p o1n vdd vss
+XM1 o1n inp tail vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=4
+XMN1 o1p inp o1p vss sky130_fd_pr__nfet_01v8 w=40 l=0.25 nf=2
+XMN2 o1n inn o1n vss sky130_fd_pr__nfet_01v8 w=40 l=0.25 nf=2
+.ends fda_stage1
+"""
+
+
+def strip_neutralizers(netlist):
+    return admittance.strip_neutralizers(netlist, "fda_stage1", ("inp", "inn"), ("o1p", "o1n"))
+
+
+def test_neutralizer_fingers_go_and_dummies_stay():
+    text, found = strip_neutralizers(FINGERS)
+    assert found == (4, 4, pytest.approx(80))
+    assert kept_names(text) == ["X0", "X3", "X5", "X6", "X0"]
+    assert "+ w=20 l=0.25\n" not in text
+
+
+def test_fingers_match_the_schematic_devices():
+    _, reference = strip_neutralizers(SCHEMATIC)
+    assert reference == (2, 4, pytest.approx(80))
+    admittance.check_neutralizers(strip_neutralizers(FINGERS)[1], reference)
+
+
+def test_multiplier_counts_fingers_and_width():
+    netlist = ".subckt fda_stage1 inp o1p vss\nXMN1 o1p inp o1p vss sky130_fd_pr__nfet_01v8 w=40u l=0.25 nf=2 m=2\n.ends\n"
+    assert strip_neutralizers(netlist)[1] == (1, 4, pytest.approx(80))
+
+
+@pytest.mark.parametrize("found, message", [
+    ((3, 3, 60.0), "removed 3 neutralizer fingers, the schematic has 4"),
+    ((4, 4, 81.0), "removed 81 um of neutralizer width"),
+])
+def test_missing_finger_or_wrong_width_fails(found, message):
+    with pytest.raises(MeasureError, match=message):
+        admittance.check_neutralizers(found, (2, 4, 80.0))
+
+
+@pytest.mark.parametrize("netlist, message", [
+    (FINGERS.replace("X2 o1n inn o1n vss sky130_fd_pr__nfet_01v8 ad=2.8 pd=20.28 as=0 ps=0 w=20",
+                     "X2 o1n inn o1n vss sky130_fd_pr__nfet_01v8 ad=2.8 pd=20.28 as=0 ps=0 w=2x0"), "not a number"),
+    (FINGERS.replace("X4 O1P INP O1P vss sky130_fd_pr__nfet_01v8 w=20 l=0.25",
+                     "X4 O1P INP O1P vss sky130_fd_pr__nfet_01v8 l=0.25"), "has no w="),
+    (FINGERS.replace(".subckt fda_stage1", ".subckt fda_stage2"), "no .subckt fda_stage1"),
+    (FINGERS.replace(".ends fda_stage1\n", ""), "has no .ends"),
+    (FINGERS.replace("o1p inp o1p", "o1p inp tail").replace("o1n inn o1n", "o1n inn tail").replace("O1P INP O1P", "O1P INP tail"),
+     "no neutralizer"),
+    ("", "no .subckt fda_stage1"),
+])
+def test_garbled_or_missing_netlist_fails(netlist, message):
+    with pytest.raises(MeasureError, match=message):
+        strip_neutralizers(netlist)
