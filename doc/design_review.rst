@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design plan was reviewed twice by reading it against the requirements. Each row is one finding, with what the first cut does about it and the run that covers it, or why that run has not happened yet. Figures name their bench and corner, all on the schematic from ``signoff run signoff/fda.toml``.
+The design plan was reviewed twice by reading it against the requirements, and the first cut once more by running its benches. Each row is one finding, with what the design does about it and the run that covers it, or why that run has not happened yet. Figures name their bench and corner and come from ``signoff run signoff/fda.toml`` with fda_stage1 extracted, unless the row says otherwise. Crossings are the 17 corners of doc/crossings.rst (``make crossings``), also with fda_stage1 extracted.
 
 .. list-table::
    :header-rows: 1
@@ -16,22 +16,22 @@ The design plan was reviewed twice by reading it against the requirements. Each 
      - A 120/0.5 pair at 120 uA gives 7.3 nV/rtHz a device at 1 MHz (flicker), 22 nV/rtHz at the source with the resistors at ss_hot, against 20.
      - serious
      - The pair was sized from single-device .noise runs at ss and 85 C before anything else. 1440/0.25 at 180 uA gives 3.65 nV/rtHz a device and a gm/gds near 55.
-     - ``make pair-noise`` (doc/pair_noise.rst, run); noise row at every corner, 18.4 nV/rtHz at ss_hot (run).
+     - ``make pair-noise`` (doc/pair_noise.rst, run); noise row at every corner, 18.4 nV/rtHz at ss_hot and 18.5 at the worst crossing (run).
    * - 2
      - The op amp's input capacitance makes a pole with R1 || R2 near the DM crossover, and the DM margin falls under 60 degrees at ff_cold.
      - serious
      - The noise-sized pair gives about 2.7 pF a side at 100 kHz, more than budgeted. A 0.34 pF MIM across each R2 cancels the pole (Cf R2 near Cin R1). Without it the margin was 43 degrees at tt.
-     - dm_phase_margin, 61.9 degrees at ff_cold (stb_dm, run).
+     - dm_phase_margin, 64.3 degrees at ss_cold_rc_low (stb_dm, run); see also row 13.
    * - 3
      - cin_ratio budgeted with abs(A1), while only Re A1 at 100 kHz multiplies Cgd, and the neutralizer's own gate capacitance adds to Cin.
      - serious
-     - Stage 2 kept at a gain of about 18 and stage 1 at 49. The cin bench measures Im(Y)/(2 pi f) at the op amp pins with and without the neutralizers and prints Re A1 (24.3 at tt).
-     - cin_ratio, 0.25 at tt (cin, run); the planted fault neutralizer_own_drain fails it (run); tests/test_admittance.py has an admittance with a large real part (run).
+     - Stage 2 kept at a gain under 20 and stage 1 at about 49. The cin bench measures Im(Y)/(2 pi f) at the op amp pins with and without the neutralizers and prints Re A1 (30.6 at tt).
+     - cin_ratio, 0.202 at tt on the extraction, 0.198 on the schematic (cin, run); tests/test_admittance.py has an admittance with a large real part (run). The planted fault neutralizer_own_drain failed cin_ratio on the schematic; with the cell drawn, it now fails LVS in signoff/fda_stage1.toml (run).
    * - 4
      - The HD3 budget used the loop gain at 1 MHz, but the third harmonic is corrected at 3 MHz, where 1 + T is near 11 dB at ss_hot.
      - serious
-     - No change to the budget's method. The closed-loop first cut was run at ss_hot early and gave -81.4 dBc (``make hd3-ss-hot``), and the circuit as it stands gives -87.4 dBc there. The open-loop HD3 of fda_core that the budget names was not simulated.
-     - hd3 row at every corner, -87.4 dBc worst at ss_hot (hd3, run).
+     - No change to the budget's method. The closed-loop first cut was run at ss_hot early and gave -81.4 dBc (``make hd3-ss-hot``), and the circuit as it stands gives -96.8 dBc there. The open-loop HD3 of fda_core that the budget names was not simulated.
+     - hd3 row at every corner, -96.8 dBc worst at ss_hot (hd3, run).
    * - 5
      - The planted fault that must move a figure of the model can fail nothing, because the model is refitted from the same netlist.
      - serious
@@ -40,35 +40,65 @@ The design plan was reviewed twice by reading it against the requirements. Each 
    * - 6
      - Start-up judged through the sine, and the bench's reference was on before the supply, so the bias never started up in the bench.
      - serious
-     - The tran bench ramps supply, reference, vocm and source common mode together over 1 us, and takes startup_us, power_mw and the settled CM error from the idle window before the sine. The fixed load share comes from a replica of the stage-1 half circuit. The settled CM error is under 2 mV at every corner.
-     - startup row at every corner, 1.00 us worst (tran, run).
+     - The tran bench ramps supply, reference, vocm and source common mode together over 1 us, and takes startup_us, power_mw and the settled CM error from the idle window before the sine. The fixed load share comes from a replica of the stage-1 half circuit. The settled CM error is within 2.6 mV at every corner.
+     - startup row at every corner, 1.37 us worst (tran, run).
    * - 7
      - The CM loop budget gives 53 to 55 degrees at its edge at ff_cold.
      - minor
-     - The cmc node pole was kept far out (CMFB loads at L = 0.5). The CM crossover came out at 14 to 22 MHz, above the budget's half of the DM crossover, and the margin still holds with 18 degrees to spare.
-     - cm_phase_margin, 73.3 degrees at ff_cold (stb_cm, run).
+     - The cmc node pole was kept far out (CMFB loads and diodes at L = 0.35, the boost filtered above 1.6 MHz). The CM crossover is 14 to 23 MHz, still above the budget's half of the DM crossover, and the margin holds with 6 degrees to spare.
+     - cm_phase_margin, 61.3 degrees at ss_cold_rc_low and 58.3 at the worst crossing (stb_cm, run).
    * - 8
      - Body effect leaves the tail about 60 mV above saturation at ss_cold.
      - minor
      - The wide pair sits in weak inversion, so the tail node is at 0.22 V at ss_cold. The tail reference is taken at the tail's own Vds through a replica that follows the input common mode, so the tail current holds even near triode.
-     - Rows at ss_cold (run). The crossing run at ss_cold with res and cap low is not yet run.
+     - Rows at ss_cold and ss_cold_rc_low (run); the op bench's saturation row, 96 mV least at the crossings (run).
    * - 9
      - res_high_po is +18% at ss_hot, and the combined models give 2.06%/sqrt(W L) mismatch, not 3.88%.
      - minor
      - Budgets use the combined models that signoff loads. R1 and R2 are 2.85 um wide.
-     - noise at ss_hot, 18.4 nV/rtHz (run); cm_to_dm over 30 samples, -40.9 dB worst (cm2dm, run).
+     - noise at ss_hot, 18.4 nV/rtHz (run); cm_to_dm over 30 samples, -44.5 dB worst (cm2dm, run).
    * - 10
      - The stage-1 outputs sit lower than planned, and the Cc range did not match the GBW budget.
      - minor
-     - Stage-1 outputs sit at 0.60 V (ss_cold) to 0.86 V (ff_cold). Cc is 7.2 pF a side for gm1 = 4.6 mS at tt.
-     - Operating-point line in the ac bench log at every corner (run). The other benches do not print it.
+     - Stage-1 outputs sit at 0.60 V (ss_cold) to 0.86 V (ff_cold). Cc is 4.6 pF a side since stage 2 runs at 400 uA (row 13).
+     - Operating-point line in the ac bench log at every corner, and the op bench (run).
    * - 11
      - The CPU estimate left out the planted faults.
      - minor
-     - The whole signoff run (9 benches, 4 corners, 30 mismatch samples, one fault) took about 6 s of wall time on 8 cores.
+     - The whole signoff run of the amplifier (12 benches, 5 corners, two sets of 30 mismatch samples, fda_stage1 extracted) takes about 85 s of wall time on 8 cores, and the drawn cell's run with DRC, LVS and two faults about 12 s.
      - README, CI wall time.
    * - 12
      - vocm arrives after the supply at ss_cold: the CMFB drives the outputs to ground, and when vocm rises the fixed load share (about 70% of the pair current) holds the stage-1 outputs at vdd, so the amplifier stays latched.
      - serious
      - The fixed share is sunk by a replica whose pair slices sit on inp and inn, so it is half of the actual pair current at any input common mode, and the tail current is held by a reference at the tail's own Vds. A project bench starts vocm and the source common mode 9 us after the supply.
      - startup_vocm_late, 1.0 us worst from the vocm ramp (tran_late, run).
+   * - 13
+     - DM margin 60.5 to 60.6 degrees at cold or hot with res and cap low, whatever the process, and 10.9 MHz of bandwidth at 85 C with res and cap high. The nulling resistor (290 Ohm) sat under 1/gm2, so the compensation zero was in the right half plane and moved with the resistor corner. Extraction of the pair's wiring would take more.
+     - serious
+     - Fifth locked corner ss_cold_rc_low. Stage 2 at 400 uA a side (100/0.2 um) raises the output pole, Rz of about 390 Ohm (1.5 to 1.9 times 1/gm2) puts the zero in the left half plane, and Cc of 4.6 pF restores the bandwidth at the slow end. On the schematic the design reaches 66.0 degrees, 12.7 MHz and 18.5 nV/rtHz at every corner and crossing (``signoff sim char/crossings.toml ... --schematic``, run).
+     - dm_phase_margin and bandwidth at five corners, 64.3 degrees and 13.1 MHz worst on the extraction; crossings, 63.1 degrees and 12.85 MHz worst (run); doc/extraction.rst (``make compare``, run).
+   * - 14
+     - At 0.8 Vpp out the output CM sat 14 mV low with 36 mV pp ripple at 2f at tt, and 34 mV low with 71 mV peaks at sf, 1.71 V, -20 C. Each CMFB pair switched fully, its tail moved towards triode at the output troughs, and XMCA1 entered triode at the peaks.
+     - serious
+     - The CMFB senses level-shifted outputs (a fifth of the way to vdd, with MIMs in the resistor ratio), degenerates each pair with 3.2 kOhm between split 40 uA tails, and raises cmc with a low-density diode. The tails copy nbias, and cmc keeps 0.3 of its diode with the rest a filtered copy of cmr, which restores the accuracy that the degeneration costs (doc/failures.rst).
+     - Project rows cm_shift_100khz and cm_shift_1mhz (within 5 mV) and cm_ripple_100khz and cm_ripple_1mhz (10 mV pp) at every corner: -3.0 to 1.7 mV and 1.7 mV pp worst (tran, hd3, run); crossings, -4.5 mV and 1.8 mV pp worst (run).
+   * - 15
+     - The PMOS bias units had 25 to 32 mV above Vdsat and the cascode-gate sink XMN2 25 to 48 mV at ss_cold and at sf, 1.71 V, -20 C.
+     - minor
+     - PMOS units at 1 uA/um (20/1 um) and their cascode-gate diode at 3/1 um, which leaves both the units and XMN2 90 mV or more. The op bench picks the devices that must be saturated by topology and bias, so it also works on the extracted fingers.
+     - Project row saturation_margin (50 mV) at every corner, 105 mV worst at ss_cold (op, run); crossings, 96 mV worst (run).
+   * - 16
+     - The output offset (sigma 2.8 mV) and the output CM error (sigma 5.8 mV) from mismatch were printed nowhere.
+     - minor
+     - A mismatch bench prints both at 30 fixed-seed samples.
+     - Project rows output_offset (15 mV) and output_cm_error (20 mV) as mean plus and minus 3 sigma: -8.6 to 8.5 mV and -15.3 to 13.0 mV (mismatch, run).
+   * - 17
+     - The output CM followed vocm only near 0.9 V: 14 mV off at 0.80 V (ss_cold), 61 mV at 0.70 V and 29 mV at 1.10 V (sf, -20 C), because the CMFB tails and XMCA1 left saturation.
+     - minor
+     - The level-shifted CMFB holds the output CM on vocm for vocm from 0.8 to 1.0 V, the range that the datasheet states. Outside it nothing is claimed.
+     - Project row settled_cm_error (10 mV) with vocm at 0.8, 0.9 and 1.0 V at every corner, 2.6 mV worst (tran, run); crossings, 4.6 mV worst (run).
+   * - 18
+     - The neutralizers' Vgs reaches 0.327 V at sf, 1.71 V, -20 C, above the 0.3 V that the comments claimed, and under 0.5 V of overdrive a side they invert.
+     - minor
+     - Claims corrected in fda_stage1 and the datasheet (0.02 to 0.33 V, against a threshold of about 0.8 V). An overdrive bench releases 0.5 V a side and times the recovery.
+     - Project row overdrive_recovery (1 us) at every corner, 0.134 us worst (overdrive, run); the op bench prints the neutralizer Vgs (run).

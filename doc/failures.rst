@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Failures met while building the first cut, each with its cause and fix. Figures are from ``signoff sim`` runs at the corner named.
+Failures met while building the design, each with its cause and fix. Figures are from ``signoff sim`` runs at the corner named, on the schematic unless the note says otherwise.
 
 Closed-loop gain 3.84 instead of 4
 ----------------------------------
@@ -39,3 +39,45 @@ Reference pin 0.15 V below the supply
 The first fda_bias took the 20 uA into a stacked cascode diode, so the ibias pin sat two Vgs up, 1.56 V at ss_cold against a 1.71 V supply. The ADC's reference source would have had 0.15 V to work with.
 
 Fix: the pin goes into one NMOS unit (0.69 to 0.74 V over the corners), and the cascode moves to the PMOS side, with its gate from a quarter-size diode on its own branch. In the first try only the PMOS copies were cascoded, while the PMOS reference diode sat at a Vsd of 1.25 V against 0.29 V for the copies, so every copy came out 6.5% low. The tail current fell to 336 uA and the ss_hot bandwidth to 10.96 MHz. The reference diode is now a wide-swing cascode diode at the same Vsd as its copies, and the bandwidth is back at 11.2 MHz.
+
+DM margin set by the resistor corner
+------------------------------------
+
+Over the crossings the first cut's DM margin depended on the passive corner alone: 60 degrees with res and cap low and 72 degrees with them high, at any process and temperature. Rz (res_high_po, about 290 Ohm) sat under 1/gm2 of the 240 uA stage 2 (357 Ohm at ss_cold), so the compensation zero was in the right half plane, and a low resistor corner pulled it in. Raising Rz alone bought margin but cost bandwidth: at Rz = 585 Ohm the margin was 67.8 degrees and the bandwidth 9.7 MHz at 85 C with res and cap high.
+
+Fix: stage 2 at 400 uA a side with W scaled to keep the stage-1 outputs where they were, Rz of about 390 Ohm (1.5 to 1.9 times 1/gm2), and Cc cut from 7.2 to 4.6 pF. The margin is now 64.3 degrees at ss_cold_rc_low and the bandwidth 13.1 MHz at ss_hot on the extraction.
+
+Cascode gate of the bias
+------------------------
+
+With the PMOS bias units at 1 uA/um, a 2/1 cascode-gate diode set pc so low that its sink XMN2 kept only 26 mV at sf, 1.71 V, -20 C, and a 4/1 diode left the units 55 mV. A 6/1 diode put the units under 10 mV. Fix: 3/1, which leaves both 90 mV or more at every corner and crossing.
+
+CMFB offset after degeneration
+------------------------------
+
+The first degenerated CMFB (split 10 uA tails from nb, 36 kOhm between the sources) settled the output common mode 33 to 105 mV above vocm. By hand the pairs' transconductance had fallen to about 1/46 kOhm, so every microampere that the cmc diode had to supply beyond its share cost tens of millivolts, and there were several: the 5/1 tails ran at 0.3 to 0.4 V of Vds against 0.7 V for their nb reference and gave 8.5 to 9.3 uA instead of 10. Less degeneration helped little, because the pair devices' own 2/gm was most of it.
+
+Fix: the CMFB tails copy nbias, the stage-1 tail reference at a similar Vds, and the cmc diode is boosted by a copy of cmr (0.3 diode, 0.7 copy), which multiplies the effective transconductance by 5.7. The settled error is within 2.6 mV at the corners and 4.6 mV at the crossings.
+
+CM margin with the boosted diode
+--------------------------------
+
+The first boosted CMFB (copy fraction 0.5 to 0.67, 10 uA tails) had a CM margin of 20 to 38 degrees. Two poles had moved near the 20 MHz CM crossover: the level-shift node (40 kOhm against the res_high_po body and the pair gates) and cmc, which now carried the wider low-density loads on half a diode. A MIM in the resistor ratio across each divider resistor brought the margin to 47.5 degrees. Doubling the CMFB current (diode conductance up, linear range kept by halving the degeneration) brought 56 degrees, and the CMFB loads and diodes at L = 0.35 instead of 0.5 (30% less gate area on cmc) 60 degrees. A stronger boost to hold the settled error at the crossings then cost 5 degrees again, because the boost raises the CM crossover too.
+
+Fix: 40 uA tails with a copy fraction of 0.7, and the copy's gate filtered at 1.6 MHz (100 kOhm, 1 pF), so the boost is 5.7 at DC and 3.3 near the crossover. The margin is 61.3 degrees at ss_cold_rc_low and 58.3 at the worst crossing on the extraction.
+
+CM shift at the crossings
+-------------------------
+
+Three sizings of the boosted CMFB were recorded against the 5 mV CM shift at full swing over the 17 crossings. With a copy fraction of 0.6 and 30 uA tails the shift spanned -5.7 to +5.2 mV (sf, -20 C and fs, 85 C, both with res and cap high), 10.9 mV wide, so no load width could centre it. With 40 uA tails and a fraction of 0.7 it was 7.9 mV wide at a CM margin of 55 degrees. With the copy's gate filtered it is -4.5 to +3.0 mV on the extraction at a margin of 58.3 degrees.
+
+Finger counts move the CMFB balance
+-----------------------------------
+
+Writing the swept CMFB and bias by hand with two fingers where the sweep had one moved the settled output CM by 12 mV at every corner (9.3 to 14.2 mV), because the kit's models take nf into their stress and geometry terms, and the cmc mirror ratio shifted by several percent. Fix: the netlists keep the finger counts that were swept, and the CMFB diodes, not the drawn loads, are what recentres the balance. The extraction, with one device a finger, moved it by less than 0.5 mV.
+
+Coupling from the stage-1 outputs to the tail
+---------------------------------------------
+
+The first layout of fda_stage1 ran each drain and source strip's met1 across the whole finger, so every output coupled about 270 fF to the tail node, and the DM margin at ss_cold_rc_low on the extraction came to 57.2 degrees (on the circuit of that day). Fix: each strip's met1 stays within its own band, which brought the coupling to about 110 fF. The margin there is now 64.3 degrees.
+

@@ -17,7 +17,7 @@ sys.path.insert(0, str(ROOT))
 from measure import loopgain, wrdata  # noqa: E402
 
 PLOTS = ROOT / "doc" / "plots"
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ss_cold_rc_low"]
 
 
 def simulate(bench, corner):
@@ -43,7 +43,7 @@ def closed_loop():
 def loops():
     figure, (magnitude, phase) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
     for bench, label in (("stb_dm", "DM loop"), ("stb_cm", "CM loop")):
-        folder = simulate(bench, "ff_cold")
+        folder = simulate(bench, "ss_cold_rc_low")
         voltages = wrdata.read(folder / f"{bench}_v.dat", ["vx", "vy"], complex_data=True)
         currents = wrdata.read(folder / f"{bench}_i.dat", ["ix", "iy"], complex_data=True)
         loop = loopgain.double_injection(voltages["vx"], voltages["vy"], currents["ix"], currents["iy"])
@@ -52,7 +52,7 @@ def loops():
         magnitude.semilogx(voltages.scale, 20 * np.log10(np.abs(loop)), label=text)
         phase.semilogx(voltages.scale, np.degrees(np.unwrap(np.angle(loop))))
     magnitude.axhline(0, color="grey", linewidth=1)
-    magnitude.set(ylabel="|T| (dB)", title="Loop gains at ff_cold", ylim=(-40, 80))
+    magnitude.set(ylabel="|T| (dB)", title="Loop gains at ss_cold_rc_low", ylim=(-40, 80))
     phase.axhline(-180, color="grey", linewidth=1)
     phase.set(xlabel="frequency (Hz)", ylabel="phase (deg)", xlim=(1e3, 1e9))
     magnitude.legend()
