@@ -60,8 +60,6 @@ class Survey(NamedTuple):
 _LINE_NUMBER = re.compile(r"^\s*\d+\s*:\s*")
 
 
-
-
 def parse_listing(text):
     """Return ({device name: Device}, {model name: +1 or -1}) from ngspice's `listing e`."""
     devices = {}

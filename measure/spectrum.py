@@ -13,7 +13,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from measure import MeasureError, axis, cli, wrdata
+from measure import MeasureError, axis, cli, transient, wrdata
 
 
 class Distortion(NamedTuple):
@@ -40,17 +40,11 @@ def distortion(time, signal, f0, periods, points=None, floor_dbc=-80.0):
     time, signal = axis.time_record(time, signal, "transient signal")
     if not (math.isfinite(f0) and f0 > 0):
         raise MeasureError(f"fundamental frequency must be positive, got {f0}")
-    if int(periods) != periods or periods < 1:
-        raise MeasureError(f"periods must be a whole number of at least 1, got {periods}")
-    periods = int(periods)
 
     # analysis window
+    start, _ = transient.last_periods(time, f0, periods)
+    periods = int(periods)
     span = periods / f0
-    start = time[-1] - span
-    if start < time[0] - 1e-9 * span:
-        raise MeasureError(
-            f"record is {time[-1] - time[0]:.6g} s long, {periods} periods of {f0:g} Hz need {span:.6g} s")
-    start = max(start, time[0])
     steps = np.diff(time)[time[1:] > start]
     inside = int(np.count_nonzero(time >= start))
 
