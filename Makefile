@@ -2,24 +2,31 @@
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := tran tran_late ac stb_dm stb_cm hd3 noise cm2dm cin op mismatch overdrive
+BENCHES := tran tran_late ac stb_dm stb_cm hd3 noise cm2dm cin op mismatch overdrive model
 CORNER ?= tt
 
 # a failing command inside a pipe must fail the target
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all build layout build-folder test check sim signoff pair-noise hd3-ss-hot plots results clean
+.PHONY: all build layout model build-folder test check sim signoff pair-noise hd3-ss-hot plots results clean
 
 all: build
 
-# fda_stage1 drawn from its script, and the configurations must read
-build: layout
+# fda_stage1 drawn from its script, the model compiled, and the configurations must read
+build: layout model
 	@for config in $(CONFIGS); do signoff validate $$config || exit 1; done
 
 # fda_stage1 drawn from its script: GDS under build/gds, picture in doc/plots
 layout:
 	$(PYTHON) layout/fda_stage1.py
+
+# the Verilog-A model, which signoff loads through [spice] osdi
+model: build/model/fda_core.osdi
+
+build/model/fda_core.osdi: model/fda_core.va
+	@mkdir -p build/model
+	openvaf $< -o $@
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -80,3 +87,8 @@ compare: | build-folder
 	signoff sim signoff/fda.toml $$benches -j $$jobs --out build/compare/extracted || status=1; \
 	$(PYTHON) doc/compare.py || exit 1; \
 	exit $$status
+
+# fitted parameters and the model against the transistors, after make signoff
+.PHONY: model-table
+model-table:
+	$(PYTHON) doc/model.py

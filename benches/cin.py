@@ -1,9 +1,12 @@
 #!/usr/bin/env python3
 """Differential input capacitance at 100 kHz, with and without the neutralizers."""
 
+import argparse
 import subprocess
 import sys
 from pathlib import Path
+
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
@@ -11,6 +14,7 @@ from measure import MeasureError, admittance, cli, wrdata  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 FREQUENCY = 100e3
+SWEEP = "dec 20 10k 100meg"
 
 # fda_stage1 comes from signoff's netlist, drawn or not; the rest are schematics
 SCHEMATIC_CELLS = ["fda_bias", "fda_stage2", "fda_cmfb", "fda_feedback", "fda_core"]
@@ -42,7 +46,7 @@ Vmetern fn an dc 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-ac lin 1 FREQUENCY FREQUENCY
+ac ANALYSIS
 let vp = v(ap)
 let vn = v(an)
 let ip = i(vmeterp)
@@ -54,13 +58,13 @@ wrdata DATA vp vn ip in a1
 """
 
 
-def simulate(folder, name, netlist):
+def simulate(folder, name, netlist, analysis=f"lin 1 {FREQUENCY:g} {FREQUENCY:g}"):
     deck = folder / f"{name}.sp"
     data = folder / f"{name}.dat"
     data.unlink(missing_ok=True)
     lines = [f"fda input capacitance, {name}", f".include {cli.environment('SIGNOFF_HEADER')}", f".include {netlist}"]
     lines += [f".include {ROOT / 'circuits' / cell}.spice" for cell in SCHEMATIC_CELLS]
-    lines.append(BENCH.replace("FREQUENCY", f"{FREQUENCY:g}").replace("DATA", data.name))
+    lines.append(BENCH.replace("ANALYSIS", analysis).replace("DATA", data.name))
     deck.write_text("\n".join(lines))
     # the kit's models need ngspice's HSPICE compatibility
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
@@ -78,7 +82,29 @@ def capacitance(record):
     return admittance.differential_capacitance(*phasors, FREQUENCY)
 
 
+def capacitance_curve(record):
+    names = ("vp", "vn", "ip", "in")
+    return np.array([admittance.differential_capacitance(*(record[name][index] for name in names), freq)
+                     for index, freq in enumerate(record.scale)])
+
+
+def sweep(folder, target, netlist, stripped):
+    with_record = simulate(folder, "with_sweep", netlist, SWEEP)
+    without_record = simulate(folder, "without_sweep", stripped, SWEEP)
+    freq = with_record.scale
+    if freq.shape != without_record.scale.shape or not np.allclose(freq, without_record.scale, rtol=1e-9):
+        raise MeasureError("the sweeps with and without neutralizers have different frequencies")
+    curves = {"cin_ff": capacitance_curve(with_record) * 1e15,
+              "cin_without_ff": capacitance_curve(without_record) * 1e15,
+              "a1": with_record["a1"]}
+    (folder / target).write_text(wrdata.format_text("frequency", freq, curves))
+
+
 def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--sweep", metavar="FILE",
+                        help=f"also sweep ac {SWEEP} and write the capacitances in fF to FILE in the run folder")
+    args = parser.parse_args(argv)
     folder = cli.run_folder()
     netlist = Path(cli.environment("SIGNOFF_NETLIST"))
 
@@ -104,6 +130,9 @@ def main(argv=None):
     print(f"cin_ratio = {admittance.cin_ratio(c_with, c_without):.6g}")
     print(f"re_a1 = {a1.real:.6g}")
     print(f"im_a1 = {a1.imag:.6g}")
+
+    if args.sweep:
+        sweep(folder, args.sweep, netlist, stripped)
 
 
 if __name__ == "__main__":

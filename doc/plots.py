@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots from fresh signoff sim runs of the schematic."""
+"""Datasheet plots from fresh signoff sim runs, with fda_stage1 extracted from its layout."""
 
 import subprocess
 import sys
@@ -14,7 +14,8 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import loopgain, wrdata  # noqa: E402
+import values  # noqa: E402
+from measure import admittance, axis, loopgain, noise, wrdata  # noqa: E402
 
 PLOTS = ROOT / "doc" / "plots"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ss_cold_rc_low"]
@@ -24,6 +25,24 @@ def simulate(bench, corner):
     subprocess.run(["signoff", "sim", "signoff/fda.toml", bench, "--corner", corner],
                    cwd=ROOT, check=True, capture_output=True)
     return ROOT / "build" / "signoff" / f"fda.sim.{bench}" / "spec" / bench / corner
+
+
+# signoff sim empties its output folder, so each run of char/plots.toml gets its own
+def characterize(bench, corner):
+    out = Path("build") / "plots" / f"{bench}.{corner}"
+    subprocess.run(["signoff", "sim", "char/plots.toml", bench, "--corner", corner, "--out", str(out)],
+                   cwd=ROOT, check=True, capture_output=True)
+    return ROOT / out / "spec" / bench / corner
+
+
+def crossing(freq, curve, level):
+    """First frequency at which a positive curve reaches level from below, interpolated log-log, else None."""
+    above = np.nonzero(curve >= level)[0]
+    if above.size == 0 or above[0] == 0:
+        return None
+    low, high = above[0] - 1, above[0]
+    share = np.log(level / curve[low]) / np.log(curve[high] / curve[low])
+    return float(np.exp(np.log(freq[low]) + share * np.log(freq[high] / freq[low])))
 
 
 def closed_loop():
@@ -80,11 +99,72 @@ def startup():
     figure.savefig(PLOTS / "startup.png", dpi=90)
 
 
+def input_capacitance():
+    limit = values.limits(values.load_config(ROOT / "char" / "plots.toml"))["cin_ratio"]
+    figure, (capacitance, ratio) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
+    for corner in CORNERS:
+        record = wrdata.read(characterize("cin_sweep", corner) / "cin_sweep.dat", ["cin_ff", "cin_without_ff"])
+        freq = axis.frequency_axis(record.scale)
+        with_pf = record["cin_ff"] / 1e3
+        without_pf = record["cin_without_ff"] / 1e3
+        ratios = np.array([admittance.cin_ratio(c_with, c_without) for c_with, c_without in zip(with_pf, without_pf)])
+        typical = corner == "tt"
+        width = 2 if typical else 0.8
+        if typical:
+            capacitance.semilogx(freq, with_pf, color="C0", linewidth=width, label="with neutralizers, tt")
+            capacitance.semilogx(freq, without_pf, color="C1", linewidth=width, label="without, tt")
+            even = crossing(freq, ratios, 1.0)
+            label = "tt" if even is None else f"tt, above 1 from {even / 1e6:.1f} MHz"
+            ratio.semilogx(freq, ratios, color="C0", linewidth=width, label=label)
+        else:
+            capacitance.semilogx(freq, with_pf, color="C0", linewidth=width, alpha=0.5)
+            capacitance.semilogx(freq, without_pf, color="C1", linewidth=width, alpha=0.5)
+            ratio.semilogx(freq, ratios, color="C0", linewidth=width, alpha=0.5)
+    for axes in (capacitance, ratio):
+        axes.semilogx([], [], color="grey", linewidth=0.8, label="thin: " + ", ".join(CORNERS[1:]))
+    ratio.axhline(1, color="grey", linestyle=":", linewidth=1)
+    ratio.plot(100e3, limit.high, "v", color="C3", label=f"limit at 100 kHz, {limit.high:g}")
+    capacitance.set(ylabel="C (pF)", title="Differential input capacitance at the op amp pins")
+    ratio.set(xlabel="frequency (Hz)", ylabel="with / without", xlim=(1e4, 1e8), ylim=(0, 1.5))
+    capacitance.legend(fontsize=8)
+    ratio.legend(fontsize=8, loc="upper left")
+    for axes in (capacitance, ratio):
+        axes.grid(True, which="both", alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(PLOTS / "input_capacitance.png", dpi=90)
+
+
+def noise_spectrum():
+    limit = values.limits(values.load_config(ROOT / "char" / "plots.toml"))["noise"]
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    for corner in ("tt", "ss_hot"):
+        folder = characterize("noise_spectrum", corner)
+        output = wrdata.read(folder / "noise_spectrum.dat", ["onoise"], complex_data=False)
+        response = wrdata.read(folder / "noise_spectrum_gain.dat", ["gain"], complex_data=True)
+        density = np.array([noise.source_density(output.scale, output["onoise"], response.scale, response["gain"], at)
+                            for at in output.scale])
+        at_1mhz = noise.source_density(output.scale, output["onoise"], response.scale, response["gain"], 1e6)
+        line, = axes.loglog(output.scale, density, label=f"{corner}, {at_1mhz:.1f} nV/rtHz at 1 MHz")
+        axes.plot(1e6, at_1mhz, "o", color=line.get_color())
+    axes.plot(1e6, limit.high, "v", color="C3", label=f"limit at 1 MHz, {limit.high:g} nV/rtHz")
+    axes.set(xlabel="frequency (Hz)", ylabel="nV/rtHz", title="Noise referred to the source, resistors included",
+             xlim=(1e3, 1e8), ylim=(10, 200))
+    axes.set_yticks([10, 15, 20, 30, 50, 100, 200])
+    axes.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    axes.yaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
+    axes.grid(True, which="both", alpha=0.3)
+    axes.legend()
+    figure.tight_layout()
+    figure.savefig(PLOTS / "noise.png", dpi=90)
+
+
 def main():
     PLOTS.mkdir(parents=True, exist_ok=True)
     closed_loop()
     loops()
     startup()
+    input_capacitance()
+    noise_spectrum()
 
 
 if __name__ == "__main__":

@@ -1,0 +1,43 @@
+fda gain-of-4 stage on the Verilog-A model of fda_core, long sine record
+.include header.spice
+.include cells.spice
+.include model_card.spice
+
+* source sine peak on each side, its frequency, the periods kept after settling and the steps per period
+.param amplitude=0.05
+.param frequency=1meg
+.param settle=32
+.param periods=256
+.param steps=1024
+.csparam tstep={1/(frequency*steps)}
+.csparam tstop={(settle+periods)/frequency}
+
+Vdd vdd 0 {vdd}
+Iref vdd ibias 20u
+Vocm vocmsrc 0 dc 0.9
+Rvocm vocmsrc vocm 1k
+Vcm cm 0 dc 0.9
+Vsp sp sine dc 0
+Vsine sine cm dc 0 sin(0 {amplitude} {frequency})
+Esn sn cm sp cm -1
+Rsp sp vip 50
+Rsn sn vin 50
+CLP outp 0 2p
+CLN outn 0 2p
+
+Ncore fp fn outp outn vocm ibias vdd 0 fda_core_fit
+Xfeedback vip vin fp fn outp outn 0 fda_feedback
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* The maximum step is the grid step, so the simulator's points fall on the analysis grid and
+* the resampling adds next to nothing to the harmonics.
+tran $&tstep $&tstop 0 $&tstep
+let vout = v(outp)-v(outn)
+let vcm = (v(outp)+v(outn))/2-v(vocm)
+wrdata long.dat vout vcm
+.endc
+.end
