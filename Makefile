@@ -24,9 +24,11 @@ layout:
 # the Verilog-A model, which signoff loads through [spice] osdi
 model: build/model/fda_core.osdi
 
+# written aside and renamed, so a simulation that has the old one loaded keeps it
 build/model/fda_core.osdi: model/fda_core.va
 	@mkdir -p build/model
-	openvaf $< -o $@
+	openvaf $< -o $@.new
+	mv $@.new $@
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -88,7 +90,26 @@ compare: | build-folder
 	$(PYTHON) doc/compare.py || exit 1; \
 	exit $$status
 
-# fitted parameters and the model against the transistors, after make signoff
-.PHONY: model-table
+# after make signoff: fitted parameters and the model against the transistors, and the
+# electrical characteristics with the README's results table
+.PHONY: model-table characteristics
 model-table:
 	$(PYTHON) doc/model.py
+
+characteristics:
+	$(PYTHON) doc/characteristics.py
+
+# long runs on the model, outside CI: doc/long_runs.rst and doc/plots/hd3_amplitude.png
+.PHONY: model-spectra model-hd3 model-hd2-mismatch long-runs
+
+model-spectra: model
+	$(PYTHON) char/model_long.py spectra -j $$(nproc)
+
+model-hd3: model
+	$(PYTHON) char/model_long.py hd3 -j $$(nproc)
+
+model-hd2-mismatch: model
+	$(PYTHON) char/model_long.py mismatch -j $$(nproc)
+
+long-runs: model
+	$(PYTHON) char/model_long.py all -j $$(nproc)

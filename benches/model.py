@@ -25,9 +25,9 @@ CROSS_BAND = (1e3, 100e3)
 DIFFERENTIAL_ERROR = 0.10
 COMMON_MODE_ERROR = 0.10
 
-# The DC sweep reaches 0.8 V differential, but the cubics are fitted to 0.5 V, which holds the
+# The staircase reaches 0.8 V differential, but the cubics are fitted to 0.5 V, which holds the
 # specification's 0.8 Vpp. Fitted to 0.8 V, the steep rise of the CMFB's sensing error there
-# tripled the CM shift at 0.4 V. The outputs clip near 1.4 V.
+# doubled the CM shift at 0.4 V. The outputs clip near 1.4 V.
 FIT_SWING = 0.5
 LINEAR_SWING = 0.8
 MAXIMUM_SWING = 1.4
@@ -41,14 +41,12 @@ HD3_FREQUENCY = 1e6
 HD3_PERIODS = 8
 
 
-def simulate(folder, name, replacements=None):
+def simulate(folder, name):
     """Run benches/model/NAME.sp in the run folder, on signoff's header and netlist."""
     text = (DECKS / f"{name}.sp").read_text()
     text = text.replace("$ROOT", str(ROOT))
     text = text.replace(".include header.spice", f".include {cli.environment('SIGNOFF_HEADER')}")
     text = text.replace(".include cells.spice", f".include {cli.environment('SIGNOFF_NETLIST')}")
-    for old, new in (replacements or {}).items():
-        text = text.replace(old, new)
     deck = folder / f"model_{name}.sp"
     deck.write_text(text)
     log = folder / f"model_{name}.log"
@@ -69,9 +67,10 @@ def block_runs(folder):
         "op": read(folder, "model_op", ["vid", "outcm", "vic", "supply", "bias", "vocm_current", "o1p", "o1n", "cmc", "vref"], False),
         "dm": read(folder, "model_dm", ["adm", "adc", "ip", "in", "vp", "vn"], True),
         "cm": read(folder, "model_cm", ["acd", "acc", "ip", "in", "vp", "vn"], True),
-        "cm_v": read(folder, "model_cm_v", ["vx", "vy"], True),
-        "cm_i": read(folder, "model_cm_i", ["ix", "iy"], True),
     }
+    simulate(folder, "cm_loop")
+    runs["cm_v"] = read(folder, "model_cm_v", ["vx", "vy"], True)
+    runs["cm_i"] = read(folder, "model_cm_i", ["ix", "iy"], True)
     operating = {name: float(runs["op"][name][0]) for name in runs["op"] if name != runs["op"].scale_name}
     (folder / "stage1_op.spice").write_text(
         "".join(f".param {name}={operating[name]:.9g}\n" for name in ("o1p", "o1n", "cmc", "vic")))

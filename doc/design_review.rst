@@ -35,8 +35,8 @@ The design plan was reviewed twice by reading it against the requirements, and t
    * - 5
      - The planted fault that must move a figure of the model can fail nothing, because the model is refitted from the same netlist.
      - serious
-     - The model prints its own bandwidth and gain, held by project rows, and "compensation capacitor doubled" fails the model's bandwidth row. The model is not built yet.
-     - Not yet run: the model bench and the fault stand in signoff/pending (model_bench, fault_cc_doubled).
+     - The model prints its own bandwidth and gain, held by project rows model_bandwidth (10 MHz) and model_gain (3.92 to 4.08 V/V), and "compensation capacitor doubled" fails the model's bandwidth row.
+     - [[fault]] cc_doubled in signoff/fda.toml, fails = spec:model_bandwidth. signoff run's faults check finds the row failed. On a copy with the patch applied, signoff sim of the model bench gives 8.4 MHz at ss_hot for the refitted model (8.4 MHz for the transistors), against 13.05 MHz without.
    * - 6
      - Start-up judged through the sine, and the bench's reference was on before the supply, so the bias never started up in the bench.
      - serious

@@ -81,3 +81,28 @@ Coupling from the stage-1 outputs to the tail
 
 The first layout of fda_stage1 ran each drain and source strip's met1 across the whole finger, so every output coupled about 270 fF to the tail node, and the DM margin at ss_cold_rc_low on the extraction came to 57.2 degrees (on the circuit of that day). Fix: each strip's met1 stays within its own band, which brought the coupling to about 110 fF. The margin there is now 64.3 degrees.
 
+
+Model HD3 20 dB above the transistors'
+--------------------------------------
+
+The first model put the halves' cubic after the differential poles, as a static bend of the output. At tt it gave -81.6 dBc at 1 MHz and 0.8 Vpp against -101.6 dBc on the transistors. The DC transfer bends because the output stage's conductance, which sets the DC gain, changes with swing. Above the dominant pole the gain is gm1 over the Miller capacitance and no longer depends on that conductance, so the bend fades. Fix: the halves' odd terms and the difference of their even terms bend the leak of the dominant node instead. The model now gives -104.0 dBc at tt and stays 1.3 to 3.5 dB under the transistors at the five corners.
+
+Model CM shift twice the transistors'
+------------------------------------
+
+Fitted over the whole DC sweep to 0.8 V differential, the halves' second-order term was dominated by the steep rise of the CMFB's sensing error near the ends (-15.8 mV of output CM at 0.8 V against -1.0 mV at 0.4 V), and the model's CM shift at 0.8 Vpp came to -1.8 mV against -0.9 mV on the transistors at tt. Fix: the cubics are fitted to 0.5 V differential, which holds the specification's 0.8 Vpp with room. The model's CM shift is now within 0.25 mV of the transistors' at the five corners. The offset of the output CM from vocm had also been taken against the staircase's vocm pin, which sits 3.6 mV under the source behind its 1 kOhm, instead of the block run's. It now comes from the block run, where the fit is made.
+
+DC sweep in a false state
+-------------------------
+
+A DC sweep of the servoed op amp needed gmin stepping at every point, and at ss_cold_rc_low it converged at 0.2 and 0.3 V of differential drive to states with one output at 0.06 to 0.14 V and the other near 1 V. These are not the states that the start-up benches settle in, and the sweep gives no hint of how the solver got there. Fix: the DC transfer is read at the ends of a staircase of 5 us plateaus through the gain-of-4 stage, in a transient that starts from the settled operating point.
+
+CM loop fit with a pole in the wrong half plane
+-----------------------------------------------
+
+With one fit band (1 kHz to 200 MHz) the Sanathanan-Koerner iteration left the CM loop at ss_cold with a real pole at 2.7 GHz in the right half plane and one doublet too few, and with Cc doubled it failed at every band tried, so the planted fault crashed the bench instead of failing the model's row. Fix: each pass mirrors a right-half-plane root into the left half plane, a complex pair among the CM loop's poles is taken as its high-frequency pair wherever it falls, and bands from 1 kHz to 100, 150, 200 and 300 MHz are tried and the fit closest to the response up to 100 MHz is kept. The CM loop now fits within 4.3% at every corner and within 6.7% with Cc doubled.
+
+Model CM margin 1.5 degrees low
+-------------------------------
+
+The CMFB loop was first fitted in the servo bench, with the op amp's inputs held at AC ground and R2 to an ideal 0.9 V. The model's CM margin then read 1.4 to 1.7 degrees under the stb_cm bench's at the five corners. In use the inputs follow the output common mode through the feedback network, so each output sees R2 and Cf in series with R1 and the input capacitance. The model's outputs are stiff, so only a fit under the real loads can carry that. Fix: the CMFB loop is fitted by double injection at cmc inside the gain-of-4 stage, as stb_cm measures it, and the model's CM margin now lies within 0.2 degree of the transistors'.

@@ -82,6 +82,40 @@ def distortion(time, signal, f0, periods, points=None, floor_dbc=-80.0):
     )
 
 
+class Spur(NamedTuple):
+    sfdr_db: float
+    spur_hz: float
+    fundamental_v: float
+
+
+def spurious_free_range(time, signal, f0, periods, points=None, floor_dbc=-80.0):
+    """Return a Spur: the fundamental over the largest other component, DC left out.
+
+    The window, grid and checks are those of distortion(), and every bin of the grid up to its
+    Nyquist frequency is searched, harmonics and spurs that fall between them alike.
+    """
+    checked = distortion(time, signal, f0, periods, points, floor_dbc)
+    time, signal = axis.time_record(time, signal, "transient signal")
+    start, _ = transient.last_periods(time, f0, periods)
+    periods = int(periods)
+
+    # same coherent grid as distortion()
+    grid = start + periods / f0 * np.arange(checked.points) / checked.points
+    spectrum = np.abs(np.fft.rfft(np.interp(grid, time, signal))) * 2 / checked.points
+    spectrum[-1] /= 2
+
+    others = spectrum.copy()
+    others[[0, periods]] = 0
+    spur = int(np.argmax(others))
+    if others[spur] == 0:
+        raise MeasureError("the record has no component besides the fundamental and DC, so no spur to rate")
+    return Spur(
+        sfdr_db=20 * math.log10(spectrum[periods] / others[spur]),
+        spur_hz=spur * f0 / periods,
+        fundamental_v=float(spectrum[periods]),
+    )
+
+
 def _main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m measure.spectrum", description=__doc__.splitlines()[0])
     parser.add_argument("file", help="wrdata file of a transient run")

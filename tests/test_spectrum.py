@@ -175,3 +175,63 @@ def test_ngspice_transient_of_a_known_polynomial(tmp_path):
     assert figures["fundamental_v"] == pytest.approx(fundamental, rel=1e-3)
     assert figures["hd3_dbc"] == pytest.approx(20 * math.log10(k * a ** 3 / 4 / fundamental), abs=0.05)
     assert figures["hd2_dbc"] == pytest.approx(20 * math.log10(c * a * a / 2 / fundamental), abs=0.05)
+
+
+# spurious-free range
+
+def with_spur(time, spur_dbc=-48.0, spur_hz=2.5 * F0, **harmonics):
+    return sine(time, **harmonics) + AMPLITUDE * 10 ** (spur_dbc / 20) * np.sin(2 * np.pi * spur_hz * time + 0.4)
+
+
+def test_spur_between_harmonics_sets_the_range():
+    time = uneven_time()
+    result = spectrum.spurious_free_range(time, with_spur(time), F0, 8)
+    assert result.sfdr_db == pytest.approx(48.0, abs=0.2)
+    assert result.spur_hz == pytest.approx(2.5 * F0)
+    assert result.fundamental_v == pytest.approx(AMPLITUDE, rel=1e-3)
+
+
+def test_largest_harmonic_sets_the_range_without_a_spur():
+    time = uneven_time()
+    result = spectrum.spurious_free_range(time, sine(time, hd2_dbc=-70.0, hd3_dbc=-55.0), F0, 8)
+    assert result.sfdr_db == pytest.approx(55.0, abs=0.2)
+    assert result.spur_hz == pytest.approx(3 * F0)
+
+    result = spectrum.spurious_free_range(time, sine(time, hd2_dbc=-52.0, hd3_dbc=-55.0), F0, 8)
+    assert result.sfdr_db == pytest.approx(52.0, abs=0.2)
+    assert result.spur_hz == pytest.approx(2 * F0)
+
+
+def test_doubled_spur_is_six_db_closer():
+    time = uneven_time()
+    reference = spectrum.spurious_free_range(time, with_spur(time), F0, 8).sfdr_db
+    doubled = spectrum.spurious_free_range(time, with_spur(time, spur_dbc=-48.0 + 20 * np.log10(2)), F0, 8).sfdr_db
+    assert reference - doubled == pytest.approx(6.02, abs=0.1)
+    assert doubled > 0
+
+
+def test_large_offset_is_not_a_spur():
+    time = uneven_time()
+    result = spectrum.spurious_free_range(time, sine(time, offset=0.3), F0, 8)
+    assert result.sfdr_db == pytest.approx(55.0, abs=0.2)
+    assert result.spur_hz == pytest.approx(3 * F0)
+
+
+def test_spur_range_record_shorter_than_the_periods_raises():
+    time = uneven_time(periods=6)
+    with pytest.raises(MeasureError, match="8 periods"):
+        spectrum.spurious_free_range(time, with_spur(time), F0, 8)
+
+
+def test_spur_range_non_finite_sample_raises():
+    time = uneven_time()
+    signal = with_spur(time)
+    signal[100] = np.inf
+    with pytest.raises(MeasureError, match="not finite"):
+        spectrum.spurious_free_range(time, signal, F0, 8)
+
+
+def test_spur_range_spur_above_the_fundamental_raises():
+    time = uneven_time()
+    with pytest.raises(MeasureError, match="strongest component is at 2.5e\\+06"):
+        spectrum.spurious_free_range(time, with_spur(time, spur_dbc=3.0), F0, 8)

@@ -1,22 +1,14 @@
 fda_core block runs for the model fit
 .include header.spice
 .include cells.spice
-.include $ROOT/circuits/fda_core_wires.spice
+.include $ROOT/circuits/fda_core.spice
 
 Vdd vdd 0 {vdd}
 Iref vdd ibias 20u
 Vocm vocm 0 0.9
 Vsum sum 0 0.9
 
-* fda_core wired out, so the CM loop can break at cmc (cmcy from the CMFB diode, cmcx to the loads)
-Xbias ibias nb nbias pbias vdd 0 fda_bias
-Xstage1 inp inn o1p o1n nbias cmcx pbias vdd 0 fda_stage1
-Xstage2 o1p o1n outp outn nb vdd 0 fda_stage2
-Xcmfb outp outn vocm cmcy nbias vdd 0 fda_cmfb
-Xwires cmcy outp outn 0 fda_core_wires
-Vprobe cmcy ncmc dc 0
-Vinject ncmc cmcx dc 0 ac 0
-Iinject 0 ncmc dc 0 ac 0
+Xcore inp inn outp outn vocm ibias vdd 0 fda_core
 
 * loads as in the gain-of-4 stage: R2 and Cf to the virtual ground, 2 pF
 Xfeedback sum sum sum sum outp outn 0 fda_feedback
@@ -46,11 +38,11 @@ let vic = (v(inp)+v(inn))/2
 let supply = -i(vdd)
 let bias = v(ibias)
 let vocm_current = i(vocm)
-let o1p = v(o1p)
-let o1n = v(o1n)
-let cmc = v(cmcx)
-let pbias = v(pbias)
-let nbias = v(nbias)
+let o1p = v(xcore.o1p)
+let o1n = v(xcore.o1n)
+let cmc = v(xcore.cmc)
+let pbias = v(xcore.pbias)
+let nbias = v(xcore.nbias)
 let vref = v(vocm)
 wrdata model_op.dat vid outcm vic supply bias vocm_current o1p o1n cmc pbias nbias vref
 
@@ -75,21 +67,6 @@ let in = i(vmetern)
 let vp = v(inp)
 let vn = v(inn)
 wrdata model_cm.dat acd acc ip in vp vn
-
-* CM loop gain by double injection at cmc
-alter @vdrivep[acmag]=0
-alter @vdriven[acmag]=0
-alter @vinject[acmag]=1
-ac dec 20 100 1e9
-let vx = v(cmcx)
-let vy = v(cmcy)
-wrdata model_cm_v.dat vx vy
-alter @vinject[acmag]=0
-alter @iinject[acmag]=1
-ac dec 20 100 1e9
-let ix = i(vinject)
-let iy = i(vprobe)
-wrdata model_cm_i.dat ix iy
 
 .endc
 .end

@@ -6,7 +6,7 @@ fda gain-of-4 stage on the Verilog-A model of fda_core, long sine record
 * source sine peak on each side, its frequency, the periods kept after settling and the steps per period
 .param amplitude=0.05
 .param frequency=1meg
-.param settle=32
+.param settle=64
 .param periods=256
 .param steps=1024
 .csparam tstep={1/(frequency*steps)}
@@ -33,8 +33,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* The maximum step is the grid step, so the simulator's points fall on the analysis grid and
-* the resampling adds next to nothing to the harmonics.
+* Full digits in the record. With the default, the rounding of the time column alone shows as
+* spurs near -123 dBc at 1 MHz.
+set numdgt=15
+
+* The maximum step is the analysis grid's step, so the simulator's points keep a fixed offset from
+* the grid, and the resampling changes the gain but adds next to nothing to the harmonics.
 tran $&tstep $&tstop 0 $&tstep
 let vout = v(outp)-v(outn)
 let vcm = (v(outp)+v(outn))/2-v(vocm)

@@ -1,0 +1,53 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "doc"))
+
+import characteristics  # noqa: E402
+import values  # noqa: E402
+
+
+def limit(name, samples=0, statistic="", figure="ac.bw_mhz"):
+    return values.Limit(name, figure, 10.0, None, "MHz", False, samples, statistic, [])
+
+
+def figures(*places):
+    return [values.Figure(where, value, "MHz", "schematic") for where, value in places]
+
+
+def test_corner_row_takes_tt_as_typical_in_either_order():
+    row = figures(("ss_hot", 13.1), ("tt", 17.5), ("ff_cold", 23.5))
+    assert characteristics.spread(limit("bandwidth"), row) == (13.1, 17.5, 23.5, "tt")
+    assert characteristics.spread(limit("bandwidth"), row[::-1]) == (13.1, 17.5, 23.5, "tt")
+
+
+def test_row_at_several_vocm_takes_the_middle_at_tt():
+    row = figures(("tt vocm=0.8", 0.1), ("tt vocm=0.9", -0.45), ("tt vocm=1.0", -0.87), ("ss_hot vocm=0.8", 2.57))
+    assert characteristics.spread(limit("settled_cm_error"), row) == (-0.87, -0.45, 2.57, "tt")
+
+
+def test_three_sigma_row_gives_the_mean_between_its_bounds():
+    row = figures(("tt, 3sigma of 30 samples", -8.6), ("tt, 3sigma of 30 samples", 8.4))
+    least, typical, greatest, words = characteristics.spread(limit("output_offset", 30, "3sigma"), row)
+    assert (least, greatest) == (-8.6, 8.4)
+    assert typical == pytest.approx(-0.1)
+    assert words.startswith("mean")
+
+
+def test_sample_row_gives_the_median():
+    row = figures(("tt sample 1", -48.6), ("tt sample 2", -58.9), ("tt sample 3", -44.5))
+    assert characteristics.spread(limit("cm_to_dm", 3), row) == (-58.9, -48.6, -44.5, "median of 3 samples")
+
+
+def test_row_without_tt_fails():
+    with pytest.raises(values.ValuesError, match="no single figure at tt"):
+        characteristics.spread(limit("bandwidth"), figures(("ss_hot", 13.1)))
+
+
+def test_source_names_the_model():
+    assert characteristics.source(limit("model_bandwidth", figure="model.bw_mhz")) == "model"
+    assert characteristics.source(limit("model_agreement", figure="model.bw_error_pct")) == "model and extraction"
+    assert characteristics.source(limit("bandwidth")) == "extraction"
