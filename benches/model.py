@@ -187,7 +187,12 @@ def stage_runs(folder, transistors):
         raise MeasureError("the vocm response is exactly one, so the CM loop gain cannot be read from it")
     figures["pm_cm_deg"] = loopgain.phase_margin(vocm.scale, held / (1 - held)).pm_deg
 
-    figures["cm_dm_db"] = 20 * math.log10(bandwidth.magnitude_at(cm_dm.scale, cm_dm["cm_dm"], 1e6))
+    # On a symmetric schematic the CM-to-DM gain is rounding residue, exactly zero at some
+    # frequencies, and has no level in dB.
+    if np.any(cm_dm["cm_dm"] == 0):
+        print("cm_dm: exactly zero at some frequency of the sweep, so no cm_dm_db; the stage is symmetric")
+    else:
+        figures["cm_dm_db"] = 20 * math.log10(bandwidth.magnitude_at(cm_dm.scale, cm_dm["cm_dm"], 1e6))
     distortion = spectrum.distortion(hd3.scale, hd3["vout"], HD3_FREQUENCY, HD3_PERIODS)
     figures["hd3_dbc"] = distortion.hd3_dbc
     figures["hd2_dbc"] = distortion.hd2_dbc

@@ -97,10 +97,12 @@ DC sweep in a false state
 
 A DC sweep of the servoed op amp needed gmin stepping at every point, and at ss_cold_rc_low it converged at 0.2 and 0.3 V of differential drive to states with one output at 0.06 to 0.14 V and the other near 1 V. These are not the states that the start-up benches settle in, and the sweep gives no hint of how the solver got there. Fix: the DC transfer is read at the ends of a staircase of 5 us plateaus through the gain-of-4 stage, in a transient that starts from the settled operating point.
 
+The servo itself had a second state. Each output returned to the opposite input through an inductor, so at DC the op amp was a unity-gain follower, and at ss_cold, ff_cold and ss_cold_rc_low on the schematic the operating point came out with both outputs near 8 mV, the stage-1 outputs at 1.67 V and the pair off, which holds itself up when the inputs follow the outputs. In the gain-of-4 stage the inputs sit at four fifths of the source common mode, so the pair cannot turn off that way. Fix: the block run is the gain-of-4 stage itself, with its summing nodes held at AC through 1 F, so its operating point is the stage's own.
+
 CM loop fit with a pole in the wrong half plane
 -----------------------------------------------
 
-With one fit band (1 kHz to 200 MHz) the Sanathanan-Koerner iteration left the CM loop at ss_cold with a real pole at 2.7 GHz in the right half plane and one doublet too few, and with Cc doubled it failed at every band tried, so the planted fault crashed the bench instead of failing the model's row. Fix: each pass mirrors a right-half-plane root into the left half plane, a complex pair among the CM loop's poles is taken as its high-frequency pair wherever it falls, and bands from 1 kHz to 100, 150, 200 and 300 MHz are tried and the fit closest to the response up to 100 MHz is kept. The CM loop now fits within 4.3% at every corner and within 6.7% with Cc doubled.
+With one fit band (1 kHz to 200 MHz) the Sanathanan-Koerner iteration left the CM loop at ss_cold with a real pole at 2.7 GHz in the right half plane and one doublet too few, and with Cc doubled it failed at every band tried, so the planted fault crashed the bench instead of failing the model's row. Fix: each pass mirrors a right-half-plane root into the left half plane, a complex pair among the CM loop's poles is taken as its high-frequency pair wherever it falls, and bands from 1 kHz to 100, 150, 200 and 300 MHz are tried and the fit closest to the response up to 100 MHz is kept. The CM loop now fits within 4.3% at every corner and within 5% with Cc doubled.
 
 Model CM margin 1.5 degrees low
 -------------------------------

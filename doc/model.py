@@ -107,7 +107,7 @@ def main():
     cm_dm = [results.printed("model", corner, "cm_dm_db") for corner in CORNERS]
     lines += ["", f"CM-to-DM gain at 1 MHz. The balanced model gives {min(cm_dm):.0f} to {max(cm_dm):.0f} dB over the "
               "corners, the residue of a symmetric circuit. The transistors are judged under mismatch, worst "
-              f"{float(worst['value']):.1f} dB ({worst['where']}); the model under the same mismatch is in the long runs.", ""]
+              f"{float(worst['value']):.1f} dB ({worst['where']}). The model refitted at 30 mismatch samples is in the long runs (doc/long_runs.rst).", ""]
 
     (ROOT / "doc" / "model.rst").write_text("\n".join(lines) + "\n")
 

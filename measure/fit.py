@@ -275,25 +275,24 @@ def slew_range(vid, current):
 
 def capacitance(freq, current, voltage, band):
     """Median of Im(I/V)/(2 pi f) over band, in F."""
-    freq = axis.frequency_axis(freq)
-    current = axis.values_on(freq, np.asarray(current, dtype=complex), "current")
-    voltage = axis.values_on(freq, np.asarray(voltage, dtype=complex), "voltage")
-    inside = (freq >= band[0]) & (freq <= band[1])
-    if not inside.any():
-        raise MeasureError(f"no point of the sweep lies between {band[0]:g} and {band[1]:g} Hz")
-    if np.any(voltage[inside] == 0):
-        raise MeasureError("the pin voltage is zero in the capacitance band")
-    return float(np.median((current[inside] / voltage[inside]).imag / (2 * np.pi * freq[inside])))
+    freq, ratio = _ratio_in_band(freq, current, voltage, band, "current", "pin voltage")
+    return float(np.median(ratio.imag / (2 * np.pi * freq)))
 
 
 def low_band_ratio(freq, numerator, denominator, band):
     """Median of the real part of numerator/denominator over band, for the flat cross-gains."""
+    _, ratio = _ratio_in_band(freq, numerator, denominator, band, "numerator", "denominator")
+    return float(np.median(ratio.real))
+
+
+def _ratio_in_band(freq, numerator, denominator, band, top, bottom):
+    """The frequencies inside band and numerator/denominator there."""
     freq = axis.frequency_axis(freq)
-    numerator = axis.values_on(freq, np.asarray(numerator, dtype=complex), "numerator")
-    denominator = axis.values_on(freq, np.asarray(denominator, dtype=complex), "denominator")
+    numerator = axis.values_on(freq, np.asarray(numerator, dtype=complex), top)
+    denominator = axis.values_on(freq, np.asarray(denominator, dtype=complex), bottom)
     inside = (freq >= band[0]) & (freq <= band[1])
     if not inside.any():
         raise MeasureError(f"no point of the sweep lies between {band[0]:g} and {band[1]:g} Hz")
     if np.any(denominator[inside] == 0):
-        raise MeasureError("the denominator is zero in the band")
-    return float(np.median((numerator[inside] / denominator[inside]).real))
+        raise MeasureError(f"the {bottom} is zero between {band[0]:g} and {band[1]:g} Hz")
+    return freq[inside], numerator[inside] / denominator[inside]

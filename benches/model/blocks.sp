@@ -6,26 +6,24 @@ fda_core block runs for the model fit
 Vdd vdd 0 {vdd}
 Iref vdd ibias 20u
 Vocm vocm 0 0.9
-Vsum sum 0 0.9
 
+* the gain-of-4 stage as in use, so the operating point is the stage's own
+Vcm cm 0 0.9
+Rsp cm vip 50
+Rsn cm vin 50
 Xcore inp inn outp outn vocm ibias vdd 0 fda_core
-
-* loads as in the gain-of-4 stage: R2 and Cf to the virtual ground, 2 pF
-Xfeedback sum sum sum sum outp outn 0 fda_feedback
+Xfeedback vip vin sump sumn outp outn 0 fda_feedback
 CLP outp 0 2p
 CLN outn 0 2p
 
-* DC servo: each output returns to the opposite input through 1 GH, open from 1 kHz up
-Lservop outn inp 1e9
-Lservon outp inn 1e9
-
-* AC drive through 1 F, shorted from 1 kHz up; the meters read the input current
+* AC drive through 1 F holds the summing nodes from 100 Hz up, which opens the loop there
+* and leaves R2 and Cf on the outputs; the meters read the current into the op amp's pins
 Vdrivep drivep 0 dc 0 ac 0.5
 Vdriven driven 0 dc 0 ac 0.5 180
-Vmeterp drivep meterp dc 0
-Vmetern driven metern dc 0
-Cdrivep meterp inp 1
-Cdriven metern inn 1
+Cdrivep drivep sump 1
+Cdriven driven sumn 1
+Vmeterp sump inp dc 0
+Vmetern sumn inn dc 0
 
 .control
 set wr_singlescale

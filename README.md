@@ -67,7 +67,7 @@ Every row of `signoff run signoff/fda.toml` of 2026-12-25, least, typical and gr
 | cm_to_dm | -67.97 | -52.56 (median of 30 samples) | -44.5 | dB | <= -30 | extraction |
 | cin_ratio | 0.2017 | 0.2017 | 0.2017 |  | <= 0.5 | extraction |
 | power | 2.611 | 2.611 | 2.611 | mW | <= 3 | extraction |
-| model_agreement | 0.2875 | 0.3834 | 0.5271 | % | <= 10 | model and extraction |
+| model_agreement | 0.1575 | 0.1775 | 0.2684 | % | <= 10 | model and extraction |
 | startup_vocm_late | 0.9246 | 0.9246 | 1.083 | us | <= 20 | extraction |
 | saturation_margin | 104.8 | 118.9 | 130.6 | mV | >= 50 | extraction |
 | output_offset | -8.627 | -0.07815 (mean, with mean -+ 3 sigma as min and max) | 8.471 | mV | -15 to 15 | extraction |
@@ -78,7 +78,7 @@ Every row of `signoff run signoff/fda.toml` of 2026-12-25, least, typical and gr
 | cm_ripple_100khz | 0.4679 | 0.9733 | 1.653 | mV | <= 10 | extraction |
 | cm_shift_1mhz | -2.967 | -0.9041 | 1.655 | mV | -5 to 5 | extraction |
 | cm_ripple_1mhz | 0.4329 | 0.9494 | 1.674 | mV | <= 10 | extraction |
-| model_bandwidth | 13.05 | 17.47 | 23.88 | MHz | >= 10 | model |
+| model_bandwidth | 13.08 | 17.51 | 23.94 | MHz | >= 10 | model |
 | model_gain | 3.965 | 3.979 | 3.987 | V/V | 3.92 to 4.08 | model |
 
 <!-- end of results -->
