@@ -9,6 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import results  # noqa: E402
+import values  # noqa: E402
 from measure import MeasureError, finite_number  # noqa: E402
 
 ROOT = results.ROOT
@@ -87,7 +88,7 @@ def main():
     rows = [("Parameter", "Unit", *CORNERS, "Meaning")]
     for name, unit, scale, meaning in PARAMETERS:
         rows.append((name, unit, *(f"{fitted[corner][name] * scale:.4g}" for corner in CORNERS), meaning))
-    lines += results.table(rows)
+    lines += values.table(rows)
 
     lines += ["", "The model against the extracted transistors, model first. The transistors' phase margins and "
               "HD3 come from the stb_dm, stb_cm and hd3 benches of the same run, and their gain and bandwidth "
@@ -101,7 +102,7 @@ def main():
                                                      for corner in CORNERS)))
     rows.append(("Largest fit error, CM loop (%)", *(f"{results.printed('model', corner, 'cm_fit_error_pct'):.2f}"
                                                      for corner in CORNERS)))
-    lines += results.table(rows)
+    lines += values.table(rows)
 
     worst = max(results.samples("cm_to_dm"), key=lambda row: float(row["value"]))
     cm_dm = [results.printed("model", corner, "cm_dm_db") for corner in CORNERS]

@@ -8,6 +8,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "doc"))
+
+from values import table  # noqa: E402
+
 RUN = ROOT / "build" / "signoff" / "fda"
 SPEC = RUN / "spec"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ss_cold_rc_low"]
@@ -65,18 +69,6 @@ def operating_point(corner):
             raise SystemExit(f"error: the operating-point line at {corner} has no {name}")
         values[name] = float(found.group(1))
     return values
-
-
-def table(rows):
-    widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [rule]
-    for number, row in enumerate(rows):
-        lines.append("  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip())
-        if number == 0:
-            lines.append(rule)
-    lines.append(rule)
-    return lines
 
 
 def samples(name):
