@@ -35,10 +35,18 @@ BUS = 0.8
 PAD_LICON = 0.235
 BUS_GAP = 0.175
 
-layout = db.Layout()
-layout.dbu = 0.001
-top = layout.create_cell("fda_stage1")
-layer_index = {name: layout.layer(*number) for name, number in {**LAYERS, **{k + "_label": v for k, v in LABELS.items()}}.items()}
+layout = top = layer_index = None
+drawn_rows = []
+
+
+def new_layout():
+    """Start an empty cell, so that the rows can be drawn again from a test."""
+    global layout, top, layer_index
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("fda_stage1")
+    layer_index = {name: layout.layer(*number) for name, number in {**LAYERS, **{k + "_label": v for k, v in LABELS.items()}}.items()}
+    drawn_rows.clear()
 
 
 def nm(value):
@@ -88,9 +96,12 @@ class Row:
 
     def __init__(self, x, y, width, length, sequence, gate_side, kind="n", straps=None):
         self.x0, self.y0, self.y1 = x, y, y + width
+        self.width, self.length, self.kind = width, length, kind
         self.straps = straps or {}
         self.sd = []
         self.pads = []
+        self.gates = []
+        drawn_rows.append(self)
         fingers = (len(sequence) - 1) // 2
         self.x1 = x + 2 * END + fingers * length + (fingers - 1) * INNER
         box("diff", self.x0, self.y0, self.x1, self.y1)
@@ -109,6 +120,7 @@ class Row:
         npc = {}
         for index, net in enumerate(sequence[1::2]):
             left = x + END + index * pitch
+            self.gates.append((left, net, sequence[2 * index], sequence[2 * index + 2]))
             centre = left + length / 2
             side = gate_side.get(net)
             bottom, top_ = self.y0 - 0.13, self.y1 + 0.13
@@ -377,6 +389,14 @@ def draw():
     label("met1", "vss", centre, rail_low)
 
 
+def rows():
+    """Every diffusion row as drawn: x0 and x1, width, length, kind and its gates, each as
+    (left edge, gate net, net on the left, net on the right)."""
+    new_layout()
+    draw()
+    return list(drawn_rows)
+
+
 def render(gds, png):
     import klayout.lay as lay
 
@@ -410,6 +430,7 @@ def main():
     parser.add_argument("--no-png", action="store_true")
     args = parser.parse_args()
 
+    new_layout()
     draw()
     gds = Path(args.gds)
     gds.parent.mkdir(parents=True, exist_ok=True)
