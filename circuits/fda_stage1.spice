@@ -4,8 +4,8 @@
 * input pair, 180 uA each
 * 1440/0.25 from the .noise run at ss_hot: 3.6 nV/rtHz a device at 1 MHz, and
 * gm/gds near 55, where L = 0.15 gives 20
-XM1 o1n inp tail vss sky130_fd_pr__nfet_01v8 w=1440 l=0.25 nf=72 ad=208.8 as=208.8 pd=1442 ps=1442
-XM2 o1p inn tail vss sky130_fd_pr__nfet_01v8 w=1440 l=0.25 nf=72 ad=208.8 as=208.8 pd=1442 ps=1442
+XM1 o1n inp tail vss sky130_fd_pr__nfet_01v8 w=1440 l=0.25 nf=72 ad=208.8 as=208.8 pd=1442 ps=1442 sa=0.233 sb=0.233 sd=1.355
+XM2 o1p inn tail vss sky130_fd_pr__nfet_01v8 w=1440 l=0.25 nf=72 ad=208.8 as=208.8 pd=1442 ps=1442 sa=1.749 sb=1.749 sd=1.310
 
 * neutralizers, half width, source and drain on the opposite drain
 * Their gate overlap (two edges of W/2) matches the Cgd of the pair device, and
@@ -13,11 +13,11 @@ XM2 o1p inn tail vss sky130_fd_pr__nfet_01v8 w=1440 l=0.25 nf=72 ad=208.8 as=208
 * Vgs is Vin minus Vo1, 0.02 to 0.33 V over the corners and crossings (the top at
 * sf, 1.71 V, -20 C), well under their threshold of about 0.8 V. Under a large input
 * overdrive o1 falls towards 0.1 V and they invert, which costs some recovery time.
-XMN1 o1p inp o1p vss sky130_fd_pr__nfet_01v8 w=720 l=0.25 nf=36 ad=104.4 as=104.4 pd=722 ps=722
-XMN2 o1n inn o1n vss sky130_fd_pr__nfet_01v8 w=720 l=0.25 nf=36 ad=104.4 as=104.4 pd=722 ps=722
+XMN1 o1p inp o1p vss sky130_fd_pr__nfet_01v8 w=720 l=0.25 nf=36 ad=104.4 as=104.4 pd=722 ps=722 sa=2.421 sb=2.421 sd=2.885
+XMN2 o1n inn o1n vss sky130_fd_pr__nfet_01v8 w=720 l=0.25 nf=36 ad=104.4 as=104.4 pd=722 ps=722 sa=0.787 sb=0.787 sd=2.975
 
 * tail, 360 uA, 18 times its reference unit
-XMT tail nbias vss vss sky130_fd_pr__nfet_01v8 w=180 l=1 nf=18 ad=26.1 as=26.1 pd=190 ps=190
+XMT tail nbias vss vss sky130_fd_pr__nfet_01v8 w=180 l=1 nf=18 ad=26.1 as=26.1 pd=190 ps=190 sa=1.545 sb=1.545 sd=0.280
 
 * tail reference, 20 uA from fda_bias into nbias
 * The pair slices follow the input common mode, so tr tracks the tail node and
@@ -25,27 +25,27 @@ XMT tail nbias vss vss sky130_fd_pr__nfet_01v8 w=180 l=1 nf=18 ad=26.1 as=26.1 p
 * the input common mode, even where the tail runs 0.1 V above Vdsat at
 * ss_cold, and the common-mode path from the outputs through R2 and the
 * tail's gds can't close a positive loop around stage 2.
-XMRA nbias inp tr vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=4 ad=11.6 as=11.6 pd=82 ps=82
-XMRB nbias inn tr vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=4 ad=11.6 as=11.6 pd=82 ps=82
-XMTR tr nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMRA nbias inp tr vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=4 ad=11.6 as=11.6 pd=82 ps=82 sa=0.265 sb=2.385 sd=0.280
+XMRB nbias inn tr vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=4 ad=11.6 as=11.6 pd=82 ps=82 sa=2.385 sb=0.265 sd=0.280
+XMTR tr nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 sa=0.265 sb=24.585 sd=0.000
 
 * half-circuit replica for the fixed load share, 1/9 of a side
 * Built like the tail reference, so its 20 uA follows the pair current over
 * the input common mode and the fixed share can never outpull the pair.
-XMRC pbias inp tr2 vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=4 ad=11.6 as=11.6 pd=82 ps=82
-XMRD pbias inn tr2 vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=4 ad=11.6 as=11.6 pd=82 ps=82
-XMTR2 tr2 nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMRC pbias inp tr2 vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=4 ad=11.6 as=11.6 pd=82 ps=82 sa=2.385 sb=0.265 sd=0.280
+XMRD pbias inn tr2 vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=4 ad=11.6 as=11.6 pd=82 ps=82 sa=0.265 sb=2.385 sd=0.280
+XMTR2 tr2 nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 sa=24.585 sb=0.265 sd=0.000
 
 * fixed load share, 90 uA a side, from the replica bias
 * 4.5 copies of the 20/1 replica diode at 1 uA/um; the long gate keeps their
 * gm and flicker small beside the pair's
-XMLFP o1p pbias vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=1 nf=9 ad=13.05 as=13.05 pd=98 ps=98
-XMLFN o1n pbias vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=1 nf=9 ad=13.05 as=13.05 pd=98 ps=98
+XMLFP o1p pbias vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=1 nf=9 ad=13.05 as=13.05 pd=98 ps=98 sa=0.328 sb=1.258 sd=1.560
+XMLFN o1n pbias vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=1 nf=9 ad=13.05 as=13.05 pd=98 ps=98 sa=1.258 sb=0.328 sd=1.560
 
 * CMFB load share, 80/0.35 at about 1.1 uA/um
 * The width centres the settled output CM on vocm over the corners, and the low
 * density matches the CMFB diodes. L = 0.35 keeps the gate load on cmc small.
-XMLCP o1p cmc vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.35 nf=8 ad=11.6 as=11.6 pd=96 ps=96
-XMLCN o1n cmc vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.35 nf=8 ad=11.6 as=11.6 pd=96 ps=96
+XMLCP o1p cmc vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.35 nf=8 ad=11.6 as=11.6 pd=96 ps=96 sa=0.217 sb=0.217 sd=1.000
+XMLCN o1n cmc vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.35 nf=8 ad=11.6 as=11.6 pd=96 ps=96 sa=1.339 sb=1.339 sd=0.640
 
 .ends fda_stage1
