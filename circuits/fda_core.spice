@@ -7,4 +7,5 @@ Xstage1 inp inn o1p o1n nbias cmc pbias vdd vss fda_stage1
 Xstage2 o1p o1n outp outn nb vdd vss fda_stage2
 Xcmfb outp outn vocm cmc nbias vdd vss fda_cmfb
 Xwires cmc outp outn vss fda_core_wires
+Xroutes inp inn o1p o1n vss fda_core_routes
 .ends fda_core
