@@ -1,5 +1,6 @@
-fda_stage1 differential transconductance into a stage-2 gate load
+fda_stage1 differential transconductance into the stage-2 load
 .include $ROOT/circuits/fda_bias.spice
+.include $ROOT/circuits/fda_stage2.spice
 
 Vdd vdd 0 {vdd}
 Iref vdd ibias 20u
@@ -17,14 +18,16 @@ Rsn sn inn 50
 XMCD cmc cmc vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.35 nf=6 ad=8.7 as=8.7 pd=64 ps=64
 Icmc cmc 0 60u
 
-* stage-2 gates on the outputs
-XGP vdd o1p vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.2 nf=6 ad=8.7 as=8.7 pd=64 ps=64
-XGN vdd o1n vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.2 nf=6 ad=8.7 as=8.7 pd=64 ps=64
+* fda_stage2 on the outputs, its own outputs held at the 0.9 V output common mode
+* Every node of it that stage 1 reaches is held, so it adds no AC to the ammeters.
+Voutp outp 0 0.9
+Voutn outn 0 0.9
+Xload o1p o1n outp outn nb vdd 0 fda_stage2
 
-* outputs held at the stage-2 gate level, a stage-2 device carrying its 240 uA
+* stage-1 outputs held at the level of a stage-2 device carrying its 400 uA
 * The 0 V sources are the ammeters of the short-circuit output current.
-XG2 g2 g2 vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.2 nf=6 ad=8.7 as=8.7 pd=64 ps=64
-Ig2 g2 0 240u
+XG2 g2 g2 vdd vdd sky130_fd_pr__pfet_01v8 w=100 l=0.2 nf=10 ad=14.5 as=14.5 pd=104 ps=104
+Ig2 g2 0 400u
 Ehold hold 0 g2 0 1
 Vmp o1p hold 0
 Vmn o1n hold 0
