@@ -16,11 +16,13 @@ XMS2P outp nb vss vss sky130_fd_pr__nfet_01v8 w=200 l=1 nf=20 ad=29 as=29 pd=210
 XMS2N outn nb vss vss sky130_fd_pr__nfet_01v8 w=200 l=1 nf=20 ad=29 as=29 pd=210 ps=210
 
 * Miller branch, o1p drives outn
-* Rz of about 390 Ohm is 1.5 to 1.9 times 1/gm2 over the corners, so the zero
-* sits in the left half plane. The first cut's 290 Ohm was under 1/gm2, and its
-* right-half-plane zero moved with the resistor corner: 60 degrees of DM margin
-* with R and C low against 72 with them high. Cc of 4.6 pF puts the DM
-* crossover at 15 to 22 MHz over the corners.
+* Rz with the resistor heads is 590 Ohm at tt and 496 to 682 Ohm over the
+* corners, 2.3 to 3.1 times 1/gm2, which puts the zero in the left half plane at
+* about 70 to 140 MHz, four to six times the DM crossover. The first cut's
+* l = 1.8 (415 to 568 Ohm) was only 1.2 times 1/gm2 with R low and 1.5 times with
+* R high (357 Ohm at ss, -20 C), so its zero sat far out and moved with the
+* resistor corner: 60 degrees of DM margin with R and C low against 72 with them
+* high. Cc of 4.6 pF puts the DM crossover at 15 to 22 MHz over the corners.
 XRZP o1n zp vss sky130_fd_pr__res_high_po w=2 l=2.4
 XCCP zp outp sky130_fd_pr__cap_mim_m3_1 w=48 l=48
 XRZN o1p zn vss sky130_fd_pr__res_high_po w=2 l=2.4

@@ -73,9 +73,9 @@ The design plan was reviewed twice by reading it against the requirements, and t
      - The fixed share is sunk by a replica whose pair slices sit on inp and inn, so it is half of the actual pair current at any input common mode, and the tail current is held by a reference at the tail's own Vds. A project bench starts vocm and the source common mode 9 us after the supply.
      - startup_vocm_late, 1.0 us worst from the vocm ramp (tran_late, run).
    * - 13
-     - DM margin 60.5 to 60.6 degrees at cold or hot with res and cap low, whatever the process, and 10.9 MHz of bandwidth at 85 C with res and cap high. The nulling resistor (290 Ohm) sat under 1/gm2, so the compensation zero was in the right half plane and moved with the resistor corner. Extraction of the pair's wiring would take more.
+     - DM margin 60.5 to 60.6 degrees at cold or hot with res and cap low, whatever the process, and 10.9 MHz of bandwidth at 85 C with res and cap high. The nulling resistor (w = 2 um, l = 1.8 um) is 415 to 568 Ohm over the corners with its heads, not the 290 Ohm of its body, and so 1.2 (R low) to 1.5 (R high) times the 357 Ohm of 1/gm2 at ss and -20 C. Its zero sat far out in the left half plane and moved with the resistor corner. Extraction of the pair's wiring would take more.
      - serious
-     - Fifth locked corner ss_cold_rc_low. Stage 2 at 400 uA a side (100/0.2 um) raises the output pole, Rz of about 390 Ohm (1.5 to 1.9 times 1/gm2) puts the zero in the left half plane, and Cc of 4.6 pF restores the bandwidth at the slow end. On the schematic the design reaches 66.0 degrees, 12.7 MHz and 18.5 nV/rtHz at every corner and crossing (``signoff sim char/crossings.toml ... --schematic``, run).
+     - Fifth locked corner ss_cold_rc_low. Stage 2 at 400 uA a side (100/0.2 um) raises the output pole, Rz of 590 Ohm at tt (496 to 682 Ohm and 2.3 to 3.1 times 1/gm2 over the corners, from the operating point through ``signoff sim --schematic`` beside one resistor of the same size) brings the zero in to about 70 to 140 MHz in the left half plane, and Cc of 4.6 pF restores the bandwidth at the slow end. On the schematic the design reaches 66.0 degrees, 12.7 MHz and 18.5 nV/rtHz at every corner and crossing (``signoff sim char/crossings.toml ... --schematic``, run).
      - dm_phase_margin and bandwidth at five corners, 64.3 degrees and 13.1 MHz worst on the extraction; crossings, 63.1 degrees and 12.85 MHz worst (run); doc/extraction.rst (``make compare``, run).
    * - 14
      - At 0.8 Vpp out the output CM sat 14 mV low with 36 mV pp ripple at 2f at tt, and 34 mV low with 71 mV peaks at sf, 1.71 V, -20 C. Each CMFB pair switched fully, its tail moved towards triode at the output troughs, and XMCA1 entered triode at the peaks.
