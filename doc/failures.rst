@@ -92,10 +92,12 @@ Model CM shift twice the transistors'
 
 Fitted over the whole DC sweep to 0.8 V differential, the halves' second-order term was dominated by the steep rise of the CMFB's sensing error near the ends (-15.8 mV of output CM at 0.8 V against -1.0 mV at 0.4 V), and the model's CM shift at 0.8 Vpp came to -1.8 mV against -0.9 mV on the transistors at tt. Fix: the cubics are fitted to 0.5 V differential, which holds the specification's 0.8 Vpp with room. The model's CM shift is now within 0.25 mV of the transistors' at the five corners. The offset of the output CM from vocm had also been taken against the staircase's vocm pin, which sits 3.6 mV under the source behind its 1 kOhm, instead of the block run's. It now comes from the block run, where the fit is made.
 
-DC sweep in a false state
--------------------------
+Output common mode falling at large swing
+-----------------------------------------
 
-A DC sweep of the servoed op amp needed gmin stepping at every point, and at ss_cold_rc_low it converged at 0.2 and 0.3 V of differential drive to states with one output at 0.06 to 0.14 V and the other near 1 V. These are not the states that the start-up benches settle in, and the sweep gives no hint of how the solver got there. Fix: the DC transfer is read at the ends of a staircase of 5 us plateaus through the gain-of-4 stage, in a transient that starts from the settled operating point.
+A DC sweep of the servoed op amp needed gmin stepping at every point, and at ss_cold_rc_low it converged at 0.2 and 0.3 V of differential drive to states with one output at 0.06 to 0.14 V and the other near 1 V. The solver was not at fault. Past about 1.2 Vpp of differential output each CMFB pair has switched fully (2 against 78 uA at 1.6 Vpp and tt), the loop no longer senses the peaks, and the output common mode falls. On 5 us plateaus through the gain-of-4 stage with fda_stage1 extracted (``signoff sim``), the output CM less vocm at the peaks of 1.6 and 2.0 Vpp is -16 and -72 mV at tt and -36 and -125 mV at ss_cold_rc_low. The tran bench with its sine raised to 1.6 Vpp gives 15 mV pp of CM ripple at tt.
+
+Fix: none in the circuit, since at the specified 0.8 Vpp the CM shift stays within 3 mV. The DC transfer for the model is read at the ends of a staircase of 5 us plateaus through the gain-of-4 stage, in a transient that starts from the settled operating point, and its cubics are fitted within 0.5 V differential.
 
 The servo itself had a second state. Each output returned to the opposite input through an inductor, so at DC the op amp was a unity-gain follower, and at ss_cold, ff_cold and ss_cold_rc_low on the schematic the operating point came out with both outputs near 8 mV, the stage-1 outputs at 1.67 V and the pair off, which holds itself up when the inputs follow the outputs. In the gain-of-4 stage the inputs sit at four fifths of the source common mode, so the pair cannot turn off that way. Fix: the block run is the gain-of-4 stage itself, with its summing nodes held at AC through 1 F, so its operating point is the stage's own.
 
