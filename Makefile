@@ -9,16 +9,24 @@ CORNER ?= tt
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all build layout model build-folder test check sim signoff pair-noise hd3-ss-hot plots results clean
+.PHONY: all packages plot-packages build layout model build-folder test check sim signoff pair-noise hd3-ss-hot plots results clean
 
 all: build
+
+# the Python packages that the project imports
+packages:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+# Matplotlib for the targets that plot
+plot-packages: packages
+	$(PYTHON) -m pip install -q matplotlib
 
 # fda_stage1 drawn from its script, the model compiled, and the configurations must read
 build: layout model
 	@for config in $(CONFIGS); do signoff validate $$config || exit 1; done
 
 # fda_stage1 drawn from its script: GDS under build/gds, picture in doc/plots
-layout:
+layout: packages
 	$(PYTHON) layout/fda_stage1.py
 
 # the Verilog-A model, which signoff loads through [spice] osdi
@@ -30,7 +38,7 @@ build/model/fda_core.osdi: model/fda_core.va
 	openvaf $< -o $@.new
 	mv $@.new $@
 
-test:
+test: packages
 	$(PYTHON) -m pytest -q tests
 
 # what CI runs
@@ -41,24 +49,24 @@ check: build test
 	exit $$status
 
 # every bench at one corner, figures only
-sim:
+sim: build
 	@for bench in $(BENCHES); do signoff sim signoff/fda.toml $$bench --corner $(CORNER) | sed -n 1p || exit 1; done
 
-signoff:
+signoff: build
 	signoff run signoff/fda.toml
 
 # longer runs, results kept in doc/
-pair-noise: | build-folder
+pair-noise: packages | build-folder
 	$(PYTHON) char/pair_noise.py > build/pair_noise.rst && mv build/pair_noise.rst doc/pair_noise.rst
 
-hd3-ss-hot:
+hd3-ss-hot: build
 	signoff sim signoff/fda.toml hd3 --corner ss_hot
 
-plots:
+plots: plot-packages
 	$(PYTHON) doc/plots.py
 
 # after make signoff
-results:
+results: packages
 	$(PYTHON) doc/results.py
 
 clean:
@@ -71,7 +79,7 @@ build-folder:
 # signoff sim exits 1 on a missed row, and the table is written before the target fails.
 .PHONY: crossings compare
 
-crossings: | build-folder
+crossings: packages | build-folder
 	@benches=$$($(PYTHON) doc/values.py benches signoff/fda.toml) || exit 1; \
 	corners=$$($(PYTHON) doc/values.py corners char/crossings.toml) || exit 1; \
 	jobs=$$(nproc); \
@@ -81,7 +89,7 @@ crossings: | build-folder
 	$(PYTHON) doc/crossings.py || exit 1; \
 	exit $$status
 
-compare: | build-folder
+compare: packages | build-folder
 	@benches=$$($(PYTHON) doc/values.py benches signoff/fda.toml) || exit 1; \
 	jobs=$$(nproc); \
 	status=0; \
@@ -93,23 +101,23 @@ compare: | build-folder
 # after make signoff: fitted parameters and the model against the transistors, and the
 # electrical characteristics with the README's results table
 .PHONY: model-table characteristics
-model-table:
+model-table: packages
 	$(PYTHON) doc/model.py
 
-characteristics:
+characteristics: packages
 	$(PYTHON) doc/characteristics.py
 
 # long runs on the model, outside CI: doc/long_runs.rst and doc/plots/hd3_amplitude.png
 .PHONY: model-spectra model-hd3 model-hd2-mismatch long-runs
 
-model-spectra: model
+model-spectra: packages model
 	$(PYTHON) char/model_long.py spectra -j $$(nproc)
 
-model-hd3: model
+model-hd3: plot-packages model
 	$(PYTHON) char/model_long.py hd3 -j $$(nproc)
 
-model-hd2-mismatch: model
+model-hd2-mismatch: packages model
 	$(PYTHON) char/model_long.py mismatch -j $$(nproc)
 
-long-runs: model
+long-runs: plot-packages model
 	$(PYTHON) char/model_long.py all -j $$(nproc)
