@@ -15,11 +15,11 @@ all: build
 
 # the Python packages that the project imports
 packages:
-	$(PYTHON) -m pip install -q -r requirements.txt
+	PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install -q -r requirements.txt
 
 # Matplotlib for the targets that plot
 plot-packages: packages
-	$(PYTHON) -m pip install -q matplotlib
+	PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install -q matplotlib
 
 # fda_stage1 drawn from its script, the model compiled, and the configurations must read
 build: layout model
