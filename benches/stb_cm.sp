@@ -18,6 +18,7 @@ Xstage1 inp inn o1p o1n nbias cmcx pbias vdd 0 fda_stage1
 Xstage2 o1p o1n outp outn nb vdd 0 fda_stage2
 Xcmfb outp outn vocm cmcy nbias vdd 0 fda_cmfb
 Xwires cmcy outp outn 0 fda_core_wires
+Xroutes inp inn o1p o1n 0 fda_core_routes
 Xfeedback vip vin inp inn outp outn 0 fda_feedback
 Vprobe cmcy ncmc dc 0
 Vinject ncmc cmcx dc 0 ac 1

@@ -12,8 +12,8 @@ CWOUTN outn vss 50f
 .ends fda_core_wires
 
 * routes into and out of fda_stage1
-* These sit in a subcircuit of their own because the stb_cm bench and the
-* model's CM loop wire fda_core out and instantiate fda_core_wires alone.
+* A subcircuit of its own, so the benches that wire fda_core out to break the
+* CM loop (stb_cm, the model's cm_loop) place it beside fda_core_wires.
 .subckt fda_core_routes inp inn o1p o1n vss
 * fda_feedback beside fda_stage1: R1 head, R2 head and Cf plate of a side
 * joined to the end of the pair's gate bus, about 100 um of met2

@@ -43,9 +43,9 @@ Fix: the pin goes into one NMOS unit (0.69 to 0.74 V over the corners), and the 
 DM margin set by the resistor corner
 ------------------------------------
 
-Over the crossings the first cut's DM margin depended on the passive corner alone: 60 degrees with res and cap low and 72 degrees with them high, at any process and temperature. Rz (res_high_po, about 290 Ohm) sat under 1/gm2 of the 240 uA stage 2 (357 Ohm at ss_cold), so the compensation zero was in the right half plane, and a low resistor corner pulled it in. Raising Rz alone bought margin but cost bandwidth: at Rz = 585 Ohm the margin was 67.8 degrees and the bandwidth 9.7 MHz at 85 C with res and cap high.
+Over the crossings the first cut's DM margin depended on the passive corner alone: 60 degrees with res and cap low and 72 degrees with them high, at any process and temperature. The nulling resistor (res_high_po, w = 2, l = 1.8) was taken at its body alone, about 290 Ohm, and so read as sitting under 1/gm2 of the 240 uA stage 2 (357 Ohm at ss_cold), with the zero in the right half plane. With its heads it is 415 to 568 Ohm over the corners, 1.2 to 1.5 times 1/gm2, so the zero was in the left half plane but far out, and a low resistor corner moved it further out and took its lead away from the crossover. Raising Rz alone bought margin but cost bandwidth: at a body value of 585 Ohm the margin was 67.8 degrees and the bandwidth 9.7 MHz at 85 C with res and cap high.
 
-Fix: stage 2 at 400 uA a side with W scaled to keep the stage-1 outputs where they were, Rz of about 390 Ohm (1.5 to 1.9 times 1/gm2), and Cc cut from 7.2 to 4.6 pF. The margin is now 64.3 degrees at ss_cold_rc_low and the bandwidth 13.1 MHz at ss_hot on the extraction.
+Fix: stage 2 at 400 uA a side with W scaled to keep the stage-1 outputs where they were, Rz of w = 2, l = 2.4, and Cc cut from 7.2 to 4.6 pF. With its heads Rz is 496 to 683 Ohm over the corners, 2.3 to 3.1 times 1/gm2 (a probe of the resistor and of gm2 at the five corners), so the zero sits at about 70 to 140 MHz, four to six times the DM crossover, and gives 9 to 15 degrees of lead there. The margin is now MARGIN_FIGURE.
 
 Cascode gate of the bias
 ------------------------
