@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := tran tran_late ac stb_dm stb_cm hd3 noise cm2dm cin op mismatch overdrive model
+BENCHES := tran tran_late ac stb_dm stb_cm hd3 noise cm2dm cin op mismatch overdrive stress model
 CORNER ?= tt
 
 # a failing command inside a pipe must fail the target
@@ -48,9 +48,15 @@ check: build test
 	echo "--- signoff/pending"; cat signoff/pending; \
 	exit $$status
 
-# every bench at one corner, figures only
+# every bench at one corner: the figures of each run, and every row not met there
+# signoff sim exits 1 when a row is missed or not measured (the x2 and x8 codes until they are
+# built) and 2 when it cannot run a bench; only the second stops the target.
 sim: build
-	@for bench in $(BENCHES); do signoff sim signoff/fda.toml $$bench --corner $(CORNER) | sed -n 1p || exit 1; done
+	@for bench in $(BENCHES); do \
+	  signoff sim signoff/fda.toml $$bench --corner $(CORNER) > build/sim.log 2>&1; status=$$?; \
+	  grep -v -e '^row [^,]*, met' -e '^Not a sign-off' build/sim.log; \
+	  [ $$status -le 1 ] || exit $$status; \
+	done
 
 signoff: build
 	signoff run signoff/fda.toml

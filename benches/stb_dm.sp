@@ -1,6 +1,10 @@
 fda differential loop gain, double injection at the summing nodes
 .include $ROOT/circuits/fda_gain4.spice
 
+* gain code; x4 alone is built, so the run stops at any other
+.param gain = 4
+.csparam gain_code = {gain}
+
 Vdd vdd 0 {vdd}
 Iref vdd ibias 20u
 Vocm vocmsrc 0 0.9
@@ -23,6 +27,10 @@ Iinjectn 0 nn dc 0 ac 0 180
 
 .control
 set num_threads=1
+if gain_code <> 4
+  echo "error: gain code x$&gain_code is not built"
+  quit 1
+end
 set wr_singlescale
 set wr_vecnames
 ac dec 40 1e3 1e10
