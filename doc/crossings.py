@@ -10,8 +10,11 @@ import values
 from values import ROOT, ValuesError
 
 
-def crossing_table(config_path, values_path):
-    """The document's lines, and the list of figures that missed or were never measured."""
+def crossing_table(config_path, values_path, pending_path=ROOT / "signoff" / "pending"):
+    """The document's lines, and the list of figures that missed or were never measured.
+
+    A row with no figure that the pending list holds is stated with its reason and is no miss.
+    """
     config = values.load_config(config_path)
     corners = values.own_corners(config_path)
     if not corners:
@@ -29,7 +32,9 @@ def crossing_table(config_path, values_path):
     sampled = [name for name in limits if name not in figures and limits[name].samples]
     unbuilt = [name for name in limits if name not in figures and not limits[name].samples
                and limits[name].figure.split(".")[0] not in values.benches(config)]
-    silent = [name for name in limits if name not in figures and name not in sampled + unbuilt]
+    pending = values.pending_rows(pending_path)
+    waiting = [name for name in limits if name not in figures and name not in sampled + unbuilt and name in pending]
+    silent = [name for name in limits if name not in figures and name not in sampled + unbuilt + waiting]
     netlists = sorted({figure.netlist for found in figures.values() for figure in found})
     narrowed = [name for name in run if limits[name].corners]
     swept = [name for name in run if len(figures[name]) > len(corners)]
@@ -54,6 +59,8 @@ def crossing_table(config_path, values_path):
             text += f" {unbuilt[0]} has no figure here, because its bench is not built yet."
         else:
             text += f" {', '.join(unbuilt)} have no figure here, because their benches are not built yet."
+    for name in waiting:
+        text += f" {name} has no figure here: {pending[name]}."
     lines += [text, ""]
 
     # corners against rows
@@ -111,10 +118,11 @@ def main(argv=None):
     parser.add_argument("--config", default=ROOT / "char" / "crossings.toml")
     parser.add_argument("--values", default=ROOT / "build" / "crossings" / "spec" / "values.csv")
     parser.add_argument("--out", default=ROOT / "doc" / "crossings.rst")
+    parser.add_argument("--pending", default=ROOT / "signoff" / "pending")
     arguments = parser.parse_args(argv)
 
     try:
-        lines, trouble = crossing_table(arguments.config, arguments.values)
+        lines, trouble = crossing_table(arguments.config, arguments.values, arguments.pending)
     except ValuesError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

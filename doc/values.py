@@ -99,6 +99,25 @@ def limits(config):
     return rows
 
 
+def pending_rows(path, config_name="fda"):
+    """Rows of one configuration that the pending list holds, as {row: reason}."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise ValuesError(f"cannot read {path}: {error}") from error
+    rows = {}
+    for number, line in enumerate(lines, start=1):
+        if not line.strip():
+            continue
+        key, _, reason = line.strip().partition(" ")
+        if not reason.strip():
+            raise ValuesError(f"{path} line {number} has a key and no reason")
+        parts = key.split(":")
+        if len(parts) == 3 and parts[0] == config_name and parts[1] == "spec":
+            rows[parts[2]] = reason.strip()
+    return rows
+
+
 # values.csv
 def read_values(path):
     """Every row's figures, in the order of the file, as {row: [Figure]}."""

@@ -51,3 +51,42 @@ def test_source_names_the_model():
     assert characteristics.source(limit("model_bandwidth", figure="model.bw_mhz")) == "model"
     assert characteristics.source(limit("model_agreement", figure="model.bw_error_pct")) == "model and extraction"
     assert characteristics.source(limit("bandwidth")) == "extraction"
+
+
+CASES = ROOT / "tests" / "cases"
+
+
+def test_row_without_figures_is_given_with_its_pending_reason(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("fda:spec:hd3_stretch   the hd3 bench is not built yet\n"
+                       "fda:spec:model_agreement   the model is not built yet\n"
+                       "other:spec:gain   a row of another configuration\n")
+    rows = characteristics.characteristics(CASES / "values_limits.toml", CASES / "values_schematic.csv", pending)
+    by_name = {row["name"]: row for row in rows}
+    assert by_name["model_agreement"]["pending"] == "the model is not built yet"
+    assert characteristics.cells(by_name["hd3_stretch"]) == ("", "none: the hd3 bench is not built yet", "")
+    assert characteristics.cells(by_name["bandwidth"])[0] == "11.2"
+    assert "pending" not in by_name["gain"]
+
+
+def test_row_without_figures_and_not_pending_fails(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("fda:spec:hd3_stretch   the hd3 bench is not built yet\n")
+    with pytest.raises(values.ValuesError, match="no figure of row model_agreement"):
+        characteristics.characteristics(CASES / "values_limits.toml", CASES / "values_schematic.csv", pending)
+
+
+def test_pending_key_without_reason_fails(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("fda:spec:gain\n")
+    with pytest.raises(values.ValuesError, match="no reason"):
+        values.pending_rows(pending)
+
+
+def test_missing_pending_list_fails(tmp_path):
+    with pytest.raises(values.ValuesError, match="cannot read"):
+        values.pending_rows(tmp_path / "pending")
+
+
+def test_source_names_the_stress_bench():
+    assert characteristics.source(limit("stress_offset", figure="stress.offset_mv")).startswith("schematic")

@@ -98,3 +98,27 @@ def test_exit_status_of_the_script(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "missing.csv" in result.stderr
+
+
+def test_pending_row_is_stated_with_its_reason_and_is_no_miss(tmp_path):
+    out = tmp_path / "crossings.rst"
+    pending = tmp_path / "pending"
+    pending.write_text("fda:spec:noise   the noise code is not built yet\n")
+    without_noise = tmp_path / "values.csv"
+    without_noise.write_text("".join(line for line in (CASES / "values_crossings.csv").read_text().splitlines(True)
+                                     if not line.startswith("noise,")))
+    lines, trouble = crossings.crossing_table(CONFIG, without_noise, pending)
+    assert "noise has no figure here: the noise code is not built yet." in "\n".join(lines)
+    assert not any(line.startswith("noise") for line in trouble)
+    assert crossings.main(["--config", str(CONFIG), "--values", str(without_noise), "--out", str(out),
+                           "--pending", str(pending)]) == 0
+
+
+def test_row_with_no_figure_and_not_pending_is_a_hole(tmp_path):
+    pending = tmp_path / "pending"
+    pending.write_text("")
+    without_noise = tmp_path / "values.csv"
+    without_noise.write_text("".join(line for line in (CASES / "values_crossings.csv").read_text().splitlines(True)
+                                     if not line.startswith("noise,")))
+    _, trouble = crossings.crossing_table(CONFIG, without_noise, pending)
+    assert "noise has no value at any crossing." in trouble
