@@ -16,8 +16,12 @@ XM2 o1p inn tail vss sky130_fd_pr__nfet_01v8 w=1440 l=0.25 nf=72 ad=208.8 as=208
 XMN1 o1p inp o1p vss sky130_fd_pr__nfet_01v8 w=720 l=0.25 nf=36 ad=104.4 as=104.4 pd=722 ps=722
 XMN2 o1n inn o1n vss sky130_fd_pr__nfet_01v8 w=720 l=0.25 nf=36 ad=104.4 as=104.4 pd=722 ps=722
 
+* two dummy fingers at each end of the pair row, in its diffusion, so no pair finger sits at
+* a diffusion edge; off with the gate on vss, kept by LVS because source and drain are on tail
+XMDP tail vss tail vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=4 ad=13.7 as=13.7 pd=101.37 ps=101.37
+
 * tail, 360 uA, 18 times its reference unit
-XMT tail nbias vss vss sky130_fd_pr__nfet_01v8 w=180 l=1 nf=18 ad=26.1 as=26.1 pd=190 ps=190
+XMT tail nbias vss vss sky130_fd_pr__nfet_01v8 w=180 l=1 nf=18 ad=25.2 as=25.2 pd=185.04 ps=185.04
 
 * tail reference, 20 uA from fda_bias into nbias
 * The pair slices follow the input common mode, so tr tracks the tail node and
@@ -27,20 +31,30 @@ XMT tail nbias vss vss sky130_fd_pr__nfet_01v8 w=180 l=1 nf=18 ad=26.1 as=26.1 p
 * tail's gds can't close a positive loop around stage 2.
 XMRA nbias inp tr vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=4 ad=11.6 as=11.6 pd=82 ps=82
 XMRB nbias inn tr vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=4 ad=11.6 as=11.6 pd=82 ps=82
-XMTR tr nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMTR tr nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=1.4 as=1.4 pd=10.28 ps=10.28
+* off finger on the drain of XMTR, so that it sits inside the tail row as one half of a
+* two-finger unit, and keeps the 10 um finger that the CMFB tails copy
+XMOR tr vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=1.4 as=1.4 pd=10.28 ps=10.28
+* dummy fingers at the ends of the replica row, on tr with the gate on vss
+XMDR tr vss tr vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=4 ad=13.7 as=13.7 pd=101.37 ps=101.37
 
 * half-circuit replica for the fixed load share, 1/9 of a side
 * Built like the tail reference, so its 20 uA follows the pair current over
 * the input common mode and the fixed share can never outpull the pair.
 XMRC pbias inp tr2 vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=4 ad=11.6 as=11.6 pd=82 ps=82
 XMRD pbias inn tr2 vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=4 ad=11.6 as=11.6 pd=82 ps=82
-XMTR2 tr2 nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMTR2 tr2 nbias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=1.4 as=1.4 pd=10.28 ps=10.28
+* off finger on the drain of XMTR2, as for XMTR
+XMOR2 tr2 vss vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=1 ad=1.4 as=1.4 pd=10.28 ps=10.28
+* dummy fingers at the ends of the replica row, on tr2 with the gate on vss
+XMDR2 tr2 vss tr2 vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=4 ad=13.7 as=13.7 pd=101.37 ps=101.37
 
 * fixed load share, 90 uA a side, from the replica bias
 * 4.5 copies of the 20/1 replica diode at 1 uA/um; the long gate keeps their
-* gm and flicker small beside the pair's
-XMLFP o1p pbias vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=1 nf=9 ad=13.05 as=13.05 pd=98 ps=98
-XMLFN o1n pbias vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=1 nf=9 ad=13.05 as=13.05 pd=98 ps=98
+* gm and flicker small beside the pair's. Eight fingers a side, so the row holds
+* both sides as two-finger units in common centroid.
+XMLFP o1p pbias vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=1 nf=8 ad=12.6 as=12.6 pd=92.24 ps=92.24
+XMLFN o1n pbias vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=1 nf=8 ad=12.6 as=12.6 pd=92.24 ps=92.24
 
 * CMFB load share, 80/0.35 at about 1.1 uA/um
 * The width centres the settled output CM on vocm over the corners, and the low

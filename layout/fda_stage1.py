@@ -12,11 +12,18 @@ ROOT = Path(__file__).resolve().parent.parent
 PAIR_W, PAIR_L, PAIR_FINGERS = 20, 0.25, 72
 NEUTRALIZER_FINGERS = 36
 TAIL_W, TAIL_L, TAIL_FINGERS = 10, 1, 18
+REFERENCE_W = 10
 REPLICA_W, REPLICA_L, REPLICA_FINGERS = 20, 0.25, 4
-REFERENCE_W, REFERENCE_L = 10, 1
-FIXED_W, FIXED_L, FIXED_FINGERS = 10, 1, 9
+FIXED_W, FIXED_L, FIXED_FINGERS = 11.25, 1, 8
 CMFB_W, CMFB_L, CMFB_FINGERS = 10, 0.35, 8
 DUMMY_FINGERS = 2
+
+# Order of the two halves A and B along a row: reversed, it is the other half's order, and
+# both halves have their centroid at the row's centre.
+HALVES = "ABBABAAB"
+
+# the tail unit (two fingers on one drain) that XMTR takes, counted from the left; XMTR2 mirrors it
+REFERENCE_UNIT = 4
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -34,9 +41,16 @@ STRIP = 0.26
 BUS = 0.8
 PAD_LICON = 0.235
 BUS_GAP = 0.175
+# row edge to the centre of the tap rail beside it, past a gate bus
+RAIL_GAP = 0.3 + 0.14 + BUS + BUS_GAP + 0.1
+RISER = 1.0
 
 layout = top = layer_index = None
 drawn_rows = []
+# (box, centre) of each part of the cell that is its own image under a half-turn about centre,
+# with o1p and o1n and inp and inn swapped; the rest is its own mirror image about the axis
+half_turns = []
+axis = None
 
 
 def new_layout():
@@ -47,6 +61,7 @@ def new_layout():
     top = layout.create_cell("fda_stage1")
     layer_index = {name: layout.layer(*number) for name, number in {**LAYERS, **{k + "_label": v for k, v in LABELS.items()}}.items()}
     drawn_rows.clear()
+    half_turns.clear()
 
 
 def nm(value):
@@ -86,15 +101,35 @@ def stack(x0, y0, x1, y1, low, high):
             cuts("via2", x0 + 0.085, y0 + 0.085, x1 - 0.085, y1 - 0.085, 0.2, 0.2)
 
 
-class Row:
-    """One diffusion island of contacted fingers.
+def riser(x, y0, y1, joins):
+    """met3 at x from y0 to y1, with a via stack down to each (span, lowest metal) in joins."""
+    box("met3", x - RISER / 2, y0, x + RISER / 2, y1)
+    for (low, high), level in joins:
+        stack(x - RISER / 2, low, x + RISER / 2, high, level, 3)
 
-    sequence alternates source/drain nets and gate nets: [sd, gate, sd, ..., gate, sd].
-    Gates are contacted on the side that gate_side gives for their net, if any. Strips run the
-    finger's height in met1 unless straps gives a net its own span.
+
+def width_of(fingers, length):
+    return 2 * END + fingers * length + (fingers - 1) * INNER
+
+
+class Row:
+    """One diffusion island of contacted fingers that ends in dummy fingers at both ends.
+
+    sequence alternates source/drain nets and gate nets of the active fingers: [sd, gate, sd, ...,
+    gate, sd]. DUMMY_FINGERS dummies at each end carry the end strip's net on both sides and
+    dummy_gate on their gates, contacted on the sides that dummy_sides gives (left end, right end).
+    Active gates are contacted on the side that sides gives for their net. Strips run the finger's
+    height in met1 unless straps gives a net its own span.
     """
 
-    def __init__(self, x, y, width, length, sequence, gate_side, kind="n", straps=None):
+    def __init__(self, x, y, width, length, sequence, sides, dummy_gate, dummy_sides, kind="n", straps=None):
+        first, last = sequence[0], sequence[-1]
+        sequence = [first, dummy_gate] * DUMMY_FINGERS + list(sequence) + [dummy_gate, last] * DUMMY_FINGERS
+        fingers = (len(sequence) - 1) // 2
+        gate_sides = [sides.get(net) for net in sequence[1::2]]
+        gate_sides[:DUMMY_FINGERS] = [dummy_sides[0]] * DUMMY_FINGERS
+        gate_sides[fingers - DUMMY_FINGERS:] = [dummy_sides[1]] * DUMMY_FINGERS
+
         self.x0, self.y0, self.y1 = x, y, y + width
         self.width, self.length, self.kind = width, length, kind
         self.straps = straps or {}
@@ -102,8 +137,7 @@ class Row:
         self.pads = []
         self.gates = []
         drawn_rows.append(self)
-        fingers = (len(sequence) - 1) // 2
-        self.x1 = x + 2 * END + fingers * length + (fingers - 1) * INNER
+        self.x1 = x + width_of(fingers, length)
         box("diff", self.x0, self.y0, self.x1, self.y1)
 
         pitch = length + INNER
@@ -118,11 +152,10 @@ class Row:
             self.contact_strip(centre, net)
 
         npc = {}
-        for index, net in enumerate(sequence[1::2]):
+        for index, (net, side) in enumerate(zip(sequence[1::2], gate_sides)):
             left = x + END + index * pitch
             self.gates.append((left, net, sequence[2 * index], sequence[2 * index + 2]))
             centre = left + length / 2
-            side = gate_side.get(net)
             bottom, top_ = self.y0 - 0.13, self.y1 + 0.13
             if side:
                 licon = self.y1 + PAD_LICON if side == "top" else self.y0 - PAD_LICON - CONTACT
@@ -136,15 +169,21 @@ class Row:
                 box("licon", centre - CONTACT / 2, licon, centre + CONTACT / 2, licon + CONTACT)
                 box("li", centre - CONTACT / 2, pad[0], centre + CONTACT / 2, pad[1])
                 box("mcon", centre - CONTACT / 2, licon, centre + CONTACT / 2, licon + CONTACT)
-                self.pads.append((centre, net, side))
+                end = "left" if index < DUMMY_FINGERS else "right" if index >= fingers - DUMMY_FINGERS else None
+                self.pads.append((centre, net, side, end))
                 npc.setdefault(side, []).append((centre, licon))
             box("poly", left, bottom, left + length, top_)
 
-        # one nitride cut a side, since cuts closer than 0.27 must merge
+        # nitride cuts closer than 0.27 must merge
         for places in npc.values():
-            xs = [place[0] for place in places]
+            places.sort()
+            start = previous = places[0][0]
             licon = places[0][1]
-            box("npc", min(xs) - CONTACT / 2 - 0.1, licon - 0.1, max(xs) + CONTACT / 2 + 0.1, licon + CONTACT + 0.1)
+            for centre, _ in places[1:] + [(None, None)]:
+                if centre is None or centre - previous > CONTACT + 0.2 + 0.27:
+                    box("npc", start - CONTACT / 2 - 0.1, licon - 0.1, previous + CONTACT / 2 + 0.1, licon + CONTACT + 0.1)
+                    start = centre
+                previous = centre
 
         implant = "nsdm" if kind == "n" else "psdm"
         box(implant, self.x0 - 0.125, self.y0 - 0.125, self.x1 + 0.125, self.y1 + 0.125)
@@ -157,6 +196,10 @@ class Row:
         cuts("mcon", centre - half, max(low, self.y0 + 0.04) + 0.06, centre + half, min(high, self.y1 - 0.04) - 0.06, CONTACT, 0.19)
         box("met1", centre - STRIP / 2, low, centre + STRIP / 2, high)
 
+    @property
+    def centre(self):
+        return (self.x0 + self.x1) / 2, (self.y0 + self.y1) / 2
+
     def strips(self, net):
         return [x for x, name in self.sd if name == net]
 
@@ -165,17 +208,34 @@ class Row:
         for x in self.strips(net):
             box("met1", x - STRIP / 2, self.y0 if y < self.y0 else self.y1, x + STRIP / 2, y)
 
+    def bus_span(self, side):
+        return (self.y1 + BUS_GAP, self.y1 + BUS_GAP + BUS) if side == "top" else (self.y0 - BUS_GAP - BUS, self.y0 - BUS_GAP)
+
     def bus(self, net, reach=()):
         """met1 over the gate contacts of one net, on to any x in reach; returns its box."""
-        xs = [x for x, name, _ in self.pads if name == net]
-        side = [s for _, name, s in self.pads if name == net][0]
-        if side == "top":
-            y0, y1 = self.y1 + BUS_GAP, self.y1 + BUS_GAP + BUS
-        else:
-            y0, y1 = self.y0 - BUS_GAP - BUS, self.y0 - BUS_GAP
+        xs = [x for x, name, _, _ in self.pads if name == net]
+        side = [s for _, name, s, _ in self.pads if name == net][0]
+        y0, y1 = self.bus_span(side)
         x0, x1 = min([min(xs) - 0.145, *reach]), max([max(xs) + 0.145, *reach])
         box("met1", x0, y0, x1, y1)
         return x0, y0, x1, y1
+
+    def tie_dummies(self, rails, over_strips=False):
+        """met1 from the gate contacts of each end's dummies to the rail on their side (rails gives
+        the y of the rail below and above). over_strips also covers the dummy strips, which are
+        then on that rail too."""
+        for end in ("left", "right"):
+            pads = [(x, side) for x, _, side, place in self.pads if place == end]
+            side = pads[0][1]
+            xs = [x for x, _ in pads]
+            x0, x1 = min(xs) - 0.145, max(xs) + 0.145
+            if over_strips:
+                strips = [x for x, _ in self.sd]
+                x0, x1 = (self.x0, strips[DUMMY_FINGERS] + STRIP / 2) if end == "left" else (strips[-1 - DUMMY_FINGERS] - STRIP / 2, self.x1)
+            if side == "top":
+                box("met1", x0, self.y0 if over_strips else self.y1 + BUS_GAP, x1, rails[1])
+            else:
+                box("met1", x0, rails[0], x1, self.y1 if over_strips else self.y0 - BUS_GAP)
 
 
 def band(rows, net, y0, y1, reach=()):
@@ -200,44 +260,19 @@ def tap_rail(x0, x1, y, kind):
     box("met1", x0, y - 0.3, x1, y + 0.3)
 
 
-def dummy(x, y, width, length, rail, kind):
-    """Dummy fingers with gate, source and drain on one rail, tied by a met1 plate up to that rail."""
-    net = "vss" if kind == "n" else "vdd"
-    row = Row(x, y, width, length, [net] * (2 * DUMMY_FINGERS + 1), {net: "top"}, kind)
-    box("met1", row.x0 - 0.005, row.y0, row.x1 + 0.005, rail)
-    return row
-
-
-def width_of(fingers, length):
-    return 2 * END + fingers * length + (fingers - 1) * INNER
-
-
-def load_sequence(fingers, gate):
-    """Common-centroid order of the two load halves (o1p, o1n), sources on vdd."""
-    if fingers % 2:
-        pairs = ["o1n" if index % 2 == 0 else "o1p" for index in range(fingers - 1)]
-        sequence = ["o1p", gate, "vdd"]
-    else:
-        pairs = [["o1p", "o1n", "o1n", "o1p"][index % 4] for index in range(fingers)]
-        sequence = ["vdd"]
-    for drain in pairs:
-        sequence += [gate, drain, gate, "vdd"]
-    if fingers % 2:
-        sequence += [gate, "o1n"]
-    return sequence
+def halves(a, b):
+    return [a if half == "A" else b for half in HALVES]
 
 
 def pair_sequence():
-    """Pair and neutralizer fingers in groups of three, mirrored about the centre.
+    """Pair and neutralizer fingers in groups of three between tail strips.
 
     Group A is XM1, XMN2, XM1 on o1n and group B is XM2, XMN1, XM2 on o1p, so every
     finger on inp faces two o1n edges (XM1) or two o1p edges (XMN1) in equal number.
     """
-    assert PAIR_FINGERS == 2 * NEUTRALIZER_FINGERS
-    half = ["A", "B"] * (NEUTRALIZER_FINGERS // 2)
-    groups = half + half[::-1]
+    assert PAIR_FINGERS == 2 * NEUTRALIZER_FINGERS and 2 * NEUTRALIZER_FINGERS % len(HALVES) == 0
     sequence = ["tail"]
-    for group in groups:
+    for group in halves("A", "B") * (2 * NEUTRALIZER_FINGERS // len(HALVES)):
         if group == "A":
             sequence += ["inp", "o1n", "inn", "o1n", "inp", "tail"]
         else:
@@ -245,141 +280,192 @@ def pair_sequence():
     return sequence
 
 
-def replica_sequence(first, second, drain, source):
+def tail_sequence():
+    """Tail units of two fingers on one drain, with the two reference units mirrored about the centre.
+
+    A reference unit is one finger of XMTR (or XMTR2) and an off finger, gate and source on vss,
+    on the same drain. XMTR keeps the 10 um finger that sets nbias for the CMFB tails too.
+    """
+    assert REFERENCE_W == TAIL_W and TAIL_FINGERS % 2 == 0
+    units = [["nbias", "tail", "nbias"]] * (TAIL_FINGERS // 2 + 2)
+    assert 0 < REFERENCE_UNIT < (len(units) - 1) // 2
+    units[REFERENCE_UNIT] = ["nbias", "tr", "vss"]
+    units[-1 - REFERENCE_UNIT] = ["vss", "tr2", "nbias"]
+    sequence = ["vss"]
+    for unit in units:
+        sequence += unit + ["vss"]
+    return sequence
+
+
+def load_sequence(gate):
+    """Two-finger units of the two load halves (o1p, o1n) on shared drains, sources on vdd."""
+    sequence = ["vdd"]
+    for drain in halves("o1p", "o1n"):
+        sequence += [gate, drain, gate, "vdd"]
+    return sequence
+
+
+def replica_sequence(drain, source):
+    """One finger each of the inp and inn slices in turn, so both have the row's centroid."""
     sequence = [source]
-    for gate in (first, second):
-        for _ in range(REPLICA_FINGERS // 2):
-            sequence += [gate, drain, gate, source]
+    for index, gate in enumerate(halves("inp", "inn")):
+        sequence += [gate, drain if index % 2 == 0 else source]
     return sequence
 
 
 def draw():
-    assert TAIL_FINGERS % 2 == 0 and REPLICA_FINGERS % 2 == 0
+    global axis
+    assert 2 * REPLICA_FINGERS == len(HALVES) and CMFB_FINGERS == FIXED_FINGERS == len(HALVES)
 
-    pair_width = width_of(2 * (PAIR_FINGERS + NEUTRALIZER_FINGERS), PAIR_L)
-    dummy_width = width_of(DUMMY_FINGERS, PAIR_L)
+    pair_width = width_of(2 * (PAIR_FINGERS + NEUTRALIZER_FINGERS) + 2 * DUMMY_FINGERS, PAIR_L)
     left_edge = 1.6
-    centre = left_edge + dummy_width + 0.27 + pair_width / 2
-    right_edge = centre + (centre - left_edge)
+    centre = left_edge + 1.0 + pair_width / 2
+    right_edge = 2 * centre - left_edge
+    axis = centre
+
+    def mirror(x):
+        return 2 * centre - x
 
     # heights, bottom up
     rail_low = 0.3
-    replica_y = 1.2
-    tail_y = replica_y + REPLICA_W - TAIL_W
+    replica_y = rail_low + RAIL_GAP
     lower_top = replica_y + REPLICA_W
-    rail_mid = lower_top + BUS_GAP + BUS + 0.14 + 0.3 + 0.15
-    pair_y = rail_mid + 0.3 + 0.14 + BUS + BUS_GAP + 0.1
+    tail_y = lower_top - TAIL_W
+    rail_mid = lower_top + RAIL_GAP
+    pair_y = rail_mid + RAIL_GAP
     pair_top = pair_y + PAIR_W
-    rail_high = pair_top + BUS_GAP + BUS + 0.14 + 0.3 + 0.15
-    load_y = rail_high + 0.3 + 0.14 + BUS + BUS_GAP + 0.6
-    load_top = load_y + max(FIXED_W, CMFB_W)
-    rail_vdd = load_top + 1.2
+    rail_high = pair_top + RAIL_GAP
+    load_centre = rail_high + 0.3 + 0.14 + BUS + BUS_GAP + 0.6 + FIXED_W / 2
+    load_half = max(FIXED_W, CMFB_W) / 2
+    rail_vdd = load_centre + load_half + 1.2
 
-    # pair and neutralizers, dummies at both ends
+    # pair and neutralizers
     # The o1n band lies low by the inn bus and the o1p band high by the inp bus, so each output
     # band sits next to the gate it neutralizes. Strips carry met1 only across their own band,
     # which keeps the bands off the other nets' met1 and the o1 to tail coupling small.
+    # The row is its own image under a half-turn with the halves swapped, and so is every riser
+    # across it, since each spans both gate buses and has its partner with the other net at the
+    # mirrored place.
     spans = {"o1n": (1.0, 6.0), "tail": (7.5, 12.5), "o1p": (14.0, 19.0)}
     straps = {net: (pair_y + low - 0.3, pair_y + high + 0.3) for net, (low, high) in spans.items()}
     pair = Row(centre - pair_width / 2, pair_y, PAIR_W, PAIR_L, pair_sequence(), {"inp": "top", "inn": "bottom"},
-               straps=straps)
-    first = dummy(pair.x0 - 0.27 - dummy_width, pair_y, PAIR_W, PAIR_L, rail_high, "n")
-    last = dummy(pair.x1 + 0.27, pair_y, PAIR_W, PAIR_L, rail_high, "n")
-    box("nsdm", first.x0 - 0.125, pair_y - 0.125, last.x1 + 0.125, pair_top + 0.125)
+               "vss", ("top", "bottom"), straps=straps)
+    pair.tie_dummies((rail_mid, rail_high))
     inp_bus = pair.bus("inp")
     inn_bus = pair.bus("inn")
     label("met1", "inp", centre, (inp_bus[1] + inp_bus[3]) / 2)
     label("met1", "inn", centre, (inn_bus[1] + inn_bus[3]) / 2)
-
     o1n_band, tail_band, o1p_band = (band([pair], net, pair_y + spans[net][0], pair_y + spans[net][1])
                                      for net in ("o1n", "tail", "o1p"))
     label("met2", "o1n", centre, (o1n_band[1] + o1n_band[3]) / 2)
     label("met2", "o1p", centre, (o1p_band[1] + o1p_band[3]) / 2)
+    across_low, across_high = inn_bus[1] - 0.2, inp_bus[3] + 0.2
+    half_turns.append(((centre - 1000, across_low, centre + 1000, across_high), (centre, pair_y + PAIR_W / 2)))
 
-    # tail row with the reference slices, and the replica pairs on either side
-    tail_width = width_of(TAIL_FINGERS + 2, TAIL_L)
-    replica_width = width_of(2 * REPLICA_FINGERS, REPLICA_L)
-    gap = 3.0
-    # XMTR and XMTR2 are the end fingers of the tail row, so they share its W and L
-    assert REFERENCE_W == TAIL_W and REFERENCE_L == TAIL_L
-    tail_sequence = ["tr", "nbias", "vss"] + ["nbias", "tail", "nbias", "vss"] * (TAIL_FINGERS // 2) + ["nbias", "tr2"]
-    tail = Row(centre - tail_width / 2, tail_y, TAIL_W, TAIL_L, tail_sequence, {"nbias": "top"})
-    left = Row(tail.x0 - gap - replica_width, replica_y, REPLICA_W, REPLICA_L,
-               replica_sequence("inp", "inn", "nbias", "tr"), {"inp": "top", "inn": "top"})
-    right = Row(tail.x1 + gap, replica_y, REPLICA_W, REPLICA_L,
-                replica_sequence("inn", "inp", "pbias", "tr2"), {"inp": "top", "inn": "top"})
+    # tail row with the reference units inside, and the replica rows on either side
+    tail_width = width_of(TAIL_FINGERS + 4 + 2 * DUMMY_FINGERS, TAIL_L)
+    replica_width = width_of(2 * REPLICA_FINGERS + 2 * DUMMY_FINGERS, REPLICA_L)
+    gap = 16.0
+    tail_bands = {"tr": (1.0, 4.0), "tail": (5.0, 9.0)}
+    tail = Row(centre - tail_width / 2, tail_y, TAIL_W, TAIL_L, tail_sequence(), {"nbias": "top", "vss": "bottom"}, "vss",
+               ("bottom", "bottom"),
+               straps={net: (tail_y + low - 0.3, tail_y + high + 0.3) for net, (low, high) in
+                       {**tail_bands, "tr2": tail_bands["tr"]}.items()})
+    tail.tie_dummies((rail_low, rail_mid), over_strips=True)
     tail.extend("vss", rail_low)
-    box("nsdm", left.x0 - 0.125, replica_y - 0.125, right.x1 + 0.125, lower_top + 0.125)
-
-    left_gap = (left.x1 + tail.x0) / 2
-    nbias_bus = tail.bus("nbias", reach=(left_gap - 0.5,))
-    label("met1", "nbias", centre, (nbias_bus[1] + nbias_bus[3]) / 2)
-    band([left, tail], "tr", replica_y + 11.0, replica_y + 14.0)
-    band([tail, right], "tr2", replica_y + 11.0, replica_y + 14.0)
-    tail_low = band([tail], "tail", replica_y + 15.0, replica_y + 19.0)
-    nbias_band = band([left], "nbias", replica_y + 1.0, replica_y + 8.0, reach=(left_gap + 0.5,))
-    pbias_far = right_edge + 2.0
-    pbias_band = band([right], "pbias", replica_y + 1.0, replica_y + 8.0, reach=(pbias_far + 0.5,))
-
-    # nbias from the replica drains up to the tail gates
-    box("met3", left_gap - 0.5, nbias_band[1], left_gap + 0.5, nbias_bus[3])
-    stack(left_gap - 0.5, nbias_band[1], left_gap + 0.5, nbias_band[3], 2, 3)
-    stack(left_gap - 0.5, nbias_bus[1], left_gap + 0.5, nbias_bus[3], 1, 3)
-
-    # replica gates reach the pair's gate buses in met3
+    for x, net, _, end in tail.pads:
+        if net == "vss" and end is None:
+            box("met1", x - 0.145, rail_low, x + 0.145, tail.y0 - BUS_GAP)
+    left = Row(tail.x0 - gap - replica_width, replica_y, REPLICA_W, REPLICA_L, replica_sequence("nbias", "tr"),
+               {"inp": "top", "inn": "bottom"}, "vss", ("top", "bottom"))
+    right = Row(mirror(left.x1), replica_y, REPLICA_W, REPLICA_L, replica_sequence("pbias", "tr2"),
+                {"inp": "bottom", "inn": "top"}, "vss", ("bottom", "top"))
     for row in (left, right):
-        for net, bus_box in (("inp", inp_bus), ("inn", inn_bus)):
-            segment = row.bus(net)
-            x = (segment[0] + segment[2]) / 2
-            stack(x - 0.5, segment[1], x + 0.5, segment[3], 1, 3)
-            stack(x - 0.5, bus_box[1], x + 0.5, bus_box[3], 1, 3)
-            box("met3", x - 0.5, segment[1], x + 0.5, bus_box[3])
+        row.tie_dummies((rail_low, rail_mid))
 
-    # tail joins in met3
-    for offset in (-6.0, 6.0):
-        x = centre + offset
-        box("met3", x - 0.5, tail_low[1], x + 0.5, tail_band[3])
-        stack(x - 0.5, tail_low[1], x + 0.5, tail_low[3], 2, 3)
-        stack(x - 0.5, tail_band[1], x + 0.5, tail_band[3], 2, 3)
+    nbias_x = (left.x1 + tail.x0) / 2
+    pbias_x = mirror(nbias_x)
+    nbias_bus = tail.bus("nbias", reach=(nbias_x - 0.5,))
+    label("met1", "nbias", centre, (nbias_bus[1] + nbias_bus[3]) / 2)
+    tr_span = (tail_y + tail_bands["tr"][0], tail_y + tail_bands["tr"][1])
+    band([left, tail], "tr", *tr_span)
+    band([tail, right], "tr2", *tr_span)
+    tail_low = band([tail], "tail", tail_y + tail_bands["tail"][0], tail_y + tail_bands["tail"][1])
+    nbias_band = band([left], "nbias", replica_y + 2.0, replica_y + 7.0, reach=(nbias_x + 0.5,))
+    pbias_band = band([right], "pbias", replica_y + 2.0, replica_y + 7.0, reach=(pbias_x - 0.5,))
 
-    # PMOS loads in their own well: CMFB share, fixed share, dummies at both ends
-    cmfb_width = width_of(2 * CMFB_FINGERS, CMFB_L)
-    fixed_width = width_of(2 * FIXED_FINGERS, FIXED_L)
-    load_gap = 2.0
-    load_span = width_of(DUMMY_FINGERS, CMFB_L) + 0.27 + cmfb_width + load_gap + fixed_width + 0.27 + width_of(DUMMY_FINGERS, FIXED_L)
-    x = centre - load_span / 2
-    dummy(x, load_y, CMFB_W, CMFB_L, rail_vdd, "p")
-    x += width_of(DUMMY_FINGERS, CMFB_L) + 0.27
-    cmfb = Row(x, load_y, CMFB_W, CMFB_L, load_sequence(CMFB_FINGERS, "cmc"), {"cmc": "bottom"}, "p")
-    x = cmfb.x1 + load_gap
-    fixed = Row(x, load_y, FIXED_W, FIXED_L, load_sequence(FIXED_FINGERS, "pbias"), {"pbias": "bottom"}, "p")
-    load_dummy = dummy(fixed.x1 + 0.27, load_y, FIXED_W, FIXED_L, rail_vdd, "p")
+    # nbias from the replica drains up to the tail gates, on across the pair row as the
+    # half-turn image of pbias, which rises there to the fixed share's gates
+    riser(nbias_x, nbias_band[1], across_high, [(nbias_band[1::2], 2), (nbias_bus[1::2], 1)])
+
+    # replica gates up to the pair's gate buses: one riser a net over each replica row, and one
+    # beside it down to the bus below that row
+    outside = left.x0 - 1.2
+    over = (left.x0 + left.x1) / 2
+    for x, net, row in ((over, "inp", left), (mirror(over), "inn", right), (outside, "inn", left), (mirror(outside), "inp", right)):
+        reach = () if row.x0 < x < row.x1 else (x - RISER / 2, x + RISER / 2)
+        segment = row.bus(net, reach)
+        pair_bus = inp_bus if net == "inp" else inn_bus
+        riser(x, segment[1], across_high, [(segment[1::2], 1), (pair_bus[1::2], 1)])
+
+    # tail joins, across the whole pair row
+    for x in (centre - 6.0, centre + 6.0):
+        riser(x, tail_low[1], across_high, [(tail_low[1::2], 2), (tail_band[1::2], 2)])
+
+    # PMOS loads in their own well, the CMFB share left and the fixed share right of the axis
+    # Each row is its own image under a half-turn about its centre with the halves swapped. Its
+    # two risers, o1n left and o1p right of its centre, are the mirror images of the other row's.
+    cmfb_width = width_of(2 * CMFB_FINGERS + 2 * DUMMY_FINGERS, CMFB_L)
+    fixed_width = width_of(2 * FIXED_FINGERS + 2 * DUMMY_FINGERS, FIXED_L)
+    offset = max(cmfb_width, fixed_width) / 2 + 0.6
+    load_bands = {"low": (-3.0, -0.5), "high": (0.5, 3.0)}
+
+    def load_straps(low_net, high_net):
+        return {net: (load_centre + low - 0.3, load_centre + high + 0.3)
+                for net, (low, high) in zip((low_net, high_net), load_bands.values())}
+
+    cmfb = Row(centre - offset - cmfb_width / 2, load_centre - CMFB_W / 2, CMFB_W, CMFB_L, load_sequence("cmc"),
+               {"cmc": "bottom"}, "vdd", ("top", "top"), "p", straps=load_straps("o1n", "o1p"))
+    fixed = Row(centre + offset - fixed_width / 2, load_centre - FIXED_W / 2, FIXED_W, FIXED_L,
+                load_sequence("pbias"), {"pbias": "bottom"}, "vdd", ("top", "top"), "p", straps=load_straps("o1p", "o1n"))
     for row in (cmfb, fixed):
         row.extend("vdd", rail_vdd)
+        row.tie_dummies((None, rail_vdd), over_strips=True)
+        x, _ = row.centre
+        half_turns.append(((x - offset + 0.3, load_centre - load_half, x + offset - 0.3, load_centre + load_half),
+                           (x, load_centre)))
     cmc_bus = cmfb.bus("cmc")
-    pbias_bus = fixed.bus("pbias", reach=(pbias_far + 0.5,))
+    pbias_bus = fixed.bus("pbias", reach=(pbias_x + 0.5,))
     label("met1", "cmc", (cmc_bus[0] + cmc_bus[2]) / 2, (cmc_bus[1] + cmc_bus[3]) / 2)
     label("met1", "pbias", (fixed.x0 + fixed.x1) / 2, (pbias_bus[1] + pbias_bus[3]) / 2)
-    load_o1n = band([cmfb, fixed], "o1n", load_y + 0.5, load_y + 3.0)
-    load_o1p = band([cmfb, fixed], "o1p", load_y + 3.8, load_y + 6.3)
-    box("psdm", cmfb.x0 - 0.125 - width_of(DUMMY_FINGERS, CMFB_L) - 0.27, load_y - 0.125, load_dummy.x1 + 0.125, load_top + 0.125)
-    tap_rail(left_edge, right_edge, rail_vdd, "n")
-    box("nwell", centre - load_span / 2 - 1.0, load_y - 1.0, centre + load_span / 2 + 1.0, rail_vdd + 0.205 + 0.4)
-    box("nwell", left_edge - 0.18, rail_vdd - 0.385, right_edge + 0.18, rail_vdd + 0.605)
+    # The bands of both rows run the longer row's length, and vdd guards in met1 and met2 line
+    # both edges of each row, so that each output band sees the same vdd, substrate and gate bus
+    # in either row.
+    span = fixed_width / 2
+    load = {}
+    for row, nets in ((cmfb, ("o1n", "o1p")), (fixed, ("o1p", "o1n"))):
+        x, _ = row.centre
+        for y in (row.y0 + 0.2, row.y1 - 0.7):
+            box("met1", x - span, y, x + span, y + 0.5)
+            box("met2", x - span, y, x + span, y + 0.5)
+            cuts("via", x - span + 0.1, y + 0.1, x + span - 0.1, y + 0.4, 0.15, 2.0)
+        for net, (low, high) in zip(nets, load_bands.values()):
+            load[row, net] = band([row], net, load_centre + low, load_centre + high, reach=(x - span, x + span))
+
+    rail_x0, rail_x1 = centre - offset - span - 0.6, centre + offset + span + 0.6
+    tap_rail(rail_x0, rail_x1, rail_vdd, "n")
+    box("nwell", rail_x0 - 0.4, load_centre - load_half - 1.0, rail_x1 + 0.4, rail_vdd + 0.205 + 0.4)
     label("met1", "vdd", centre, rail_vdd)
 
-    # pbias from the right replica up the far side
-    box("met3", pbias_far - 0.5, pbias_band[1], pbias_far + 0.5, pbias_bus[3])
-    stack(pbias_far - 0.5, pbias_band[1], pbias_far + 0.5, pbias_band[3], 2, 3)
-    stack(pbias_far - 0.5, pbias_bus[1], pbias_far + 0.5, pbias_bus[3], 1, 3)
+    # pbias from the right replica up to the fixed share's gates
+    riser(pbias_x, pbias_band[1], pbias_bus[3], [(pbias_band[1::2], 2), (pbias_bus[1::2], 1)])
 
-    # outputs up to the loads in met3, o1p and o1n side by side
-    for offset in (-12.0, 0.0, 12.0):
-        for net, shift, low, high in (("o1p", -0.8, o1p_band, load_o1p), ("o1n", 0.8, o1n_band, load_o1n)):
-            x = centre + offset + (shift if offset <= 0 else -shift)
-            box("met3", x - 0.5, low[1], x + 0.5, high[3])
-            stack(x - 0.5, low[1], x + 0.5, low[3], 2, 3)
-            stack(x - 0.5, high[1], x + 0.5, high[3], 2, 3)
+    # outputs up to the loads, one riser a net through each load row
+    for row in (cmfb, fixed):
+        x, _ = row.centre
+        for net, shift in (("o1n", -2.0), ("o1p", 2.0)):
+            pair_band = o1p_band if net == "o1p" else o1n_band
+            riser(x + shift, across_low, load_centre + load_half, [(pair_band[1::2], 2), (load[row, net][1::2], 2)])
 
     # substrate taps, joined at both ends
     for y in (rail_low, rail_mid, rail_high):
@@ -387,6 +473,12 @@ def draw():
     for x in (left_edge, right_edge - 0.6):
         box("met1", x, rail_low, x + 0.6, rail_high)
     label("met1", "vss", centre, rail_low)
+
+    # met2 over the rails beside the pair row, where the output bands' fringe would otherwise
+    # reach the nets beyond: the tail row's below and the loads' above
+    for y in (rail_mid, rail_high):
+        box("met2", left_edge, y - 0.3, right_edge, y + 0.3)
+        cuts("via", left_edge + 0.1, y - 0.2, right_edge - 0.1, y + 0.2, 0.15, 2.0)
 
 
 def rows():
