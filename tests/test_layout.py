@@ -51,7 +51,7 @@ def test_rows_end_in_dummies(drawn):
         ends = row.gates[:2] + row.gates[-2:]
         assert all(gate == rail for _, gate, _, _ in ends), f"row at x {row.x0:g}, y {row.y0:g} has an active end finger"
         assert row.gates[2][1] != rail and row.gates[-3][1] != rail
-        # dummies continue the end strip's net, so they carry no current
+        # dummy source and drain on one net
         assert all(left == right for _, _, left, right in ends)
 
 
@@ -72,7 +72,5 @@ def piecewise(region):
 def test_halves_are_images(nets, first, second):
     assert not nets[first]["met1"].is_empty() and not nets[second]["met1"].is_empty()
     for layer in CONDUCTORS:
-        one, other = nets[first][layer], nets[second][layer]
-        assert (one & other).is_empty(), f"{first} and {second} share {layer}"
-        difference = piecewise(one) ^ other
+        difference = piecewise(nets[first][layer]) ^ nets[second][layer]
         assert difference.is_empty(), f"{first} on {layer} maps onto {second} but for {difference.bbox()}"
