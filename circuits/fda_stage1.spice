@@ -16,8 +16,9 @@ XM2 o1p inn tail vss sky130_fd_pr__nfet_01v8 w=1440 l=0.25 nf=72 ad=208.8 as=208
 XMN1 o1p inp o1p vss sky130_fd_pr__nfet_01v8 w=720 l=0.25 nf=36 ad=104.4 as=104.4 pd=722 ps=722
 XMN2 o1n inn o1n vss sky130_fd_pr__nfet_01v8 w=720 l=0.25 nf=36 ad=104.4 as=104.4 pd=722 ps=722
 
-* two dummy fingers at each end of the pair row, in its diffusion, so no pair finger sits at
-* a diffusion edge; off with the gate on vss, kept by LVS because source and drain are on tail
+* two dummy fingers at each end of the pair row, in its diffusion, so that no pair finger
+* sits at a diffusion edge. They are off with the gate on vss, and LVS keeps them because
+* source and drain are on tail.
 XMDP tail vss tail vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=4 ad=13.7 as=13.7 pd=101.37 ps=101.37
 
 * tail, 360 uA, 18 times its reference unit
