@@ -8,7 +8,7 @@ of either polarity, and the margin is Vds - |Vdsat|.
 
 Devices are picked by topology and bias, never by name, because an extracted netlist renames
 them one finger at a time. A device whose drain is its source is a neutralizer (gate on
-another net) or a dummy, and is left out. So is a device whose Vgs sits more than OFF_MARGIN_V
+another signal net) or a dummy (gate on that same net or on a rail), and is left out. So is a device whose Vgs sits more than OFF_MARGIN_V
 below its threshold, which is off by design: 300 mV is about three decades of subthreshold
 current, while the input pair and its replicas run in weak inversion only about 0.1 V below
 threshold and must stay in.
@@ -23,6 +23,7 @@ from measure import MeasureError, cli, finite_number
 
 OFF_MARGIN_V = 0.300
 GROUND = "0"
+RAILS = (GROUND, "vdd")
 
 
 class Device(NamedTuple):
@@ -173,7 +174,8 @@ def survey(devices, models, shown, voltages):
             vdsat=_parameter(values, "vdsat", name),
         )
         if device.drain == device.source:
-            (result.dummies if device.gate == device.drain else result.neutralizers).append(bias)
+            dummy = device.gate == device.drain or device.gate in RAILS
+            (result.dummies if dummy else result.neutralizers).append(bias)
         elif bias.off:
             result.off.append(bias)
         else:

@@ -185,3 +185,17 @@ def test_ngspice_reports_of_fixed_bias_devices(tmp_path):
     assert by_name["mn"].margin == pytest.approx(1.0 - float(shown["mn"]["vdsat"]), abs=1e-6)
     assert by_name["mnr"].margin == pytest.approx(by_name["mn"].margin, abs=1e-6)
     assert saturation.largest_vgs(result.neutralizers) == pytest.approx(0.2, abs=1e-9)
+
+
+def test_device_on_one_signal_net_with_its_gate_on_a_rail_is_a_dummy():
+    devices = {
+        "m.xn": saturation.Device("m.xn", "out", "in", "out", "0"),
+        "m.xd": saturation.Device("m.xd", "tail", "0", "tail", "0"),
+        "m.xp": saturation.Device("m.xp", "out", "in", "0", "0"),
+    }
+    shown = {name: {"model": "nmod", "vth": "0.5", "vdsat": "0.1"} for name in devices}
+    voltages = {"out": 0.7, "in": 0.9, "tail": 0.2, "0": 0.0}
+    result = saturation.survey(devices, {"nmod": 1}, shown, voltages)
+    assert names(result.neutralizers) == ["xn"]
+    assert names(result.dummies) == ["xd"]
+    assert names(result.saturated) == ["xp"]
