@@ -1,4 +1,5 @@
 * fda bench fixture: 50 Ohm source, vocm source resistance, 2 pF ADC loads
+.param cload = 2p
 .include $ROOT/circuits/fda_gain4.spice
 
 Rsp sp vip 50
@@ -6,5 +7,5 @@ Rsn sn vin 50
 * ADC reference output resistance
 Rvocm vocmsrc vocm 1k
 Xdut vip vin outp outn vocm ibias vdd 0 fda_gain4
-CLP outp 0 2p
-CLN outn 0 2p
+CLP outp 0 {cload}
+CLN outn 0 {cload}

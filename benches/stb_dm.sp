@@ -1,5 +1,6 @@
 fda differential loop gain, double injection at the summing nodes
 .include $ROOT/circuits/fda_gain4.spice
+.param cload = 2p
 
 Vdd vdd 0 {vdd}
 Iref vdd ibias 20u
@@ -8,8 +9,8 @@ Rvocm vocmsrc vocm 1k
 Vcm cm 0 0.9
 Rsp cm vip 50
 Rsn cm vin 50
-CLP outp 0 2p
-CLN outn 0 2p
+CLP outp 0 {cload}
+CLN outn 0 {cload}
 
 * loop broken between the feedback network (fp, fn) and the op amp pins (ap, an)
 Xcore ap an outp outn vocm ibias vdd 0 fda_core
