@@ -1,14 +1,16 @@
 fda HD3 at 1 MHz, 0.8 Vpp differential out
 .include $ROOT/benches/fixture.spice
 .options reltol=1e-5
+* differential output, V peak-to-peak
+.param swing = 0.8
 
 Vdd vdd 0 {vdd}
 Iref vdd ibias 20u
 Vocm vocmsrc 0 0.9
 Vcm cm 0 0.9
 
-* 0.1 V peak differential at the source for 0.4 V peak out
-Vsp sp cm dc 0 sin(0 0.05 1meg)
+* swing/4 peak-to-peak differential at the source, half on each side
+Vsp sp cm dc 0 sin(0 {swing/16} 1meg)
 Esn sn cm sp cm -1
 
 .control
