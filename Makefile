@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := tran tran_late ac stb_dm stb_cm hd3 noise cm2dm cin op mismatch overdrive model
+BENCHES := tran tran_late ac stb_dm stb_cm hd3 noise cm2dm cin op mismatch overdrive settle psrr model
 CORNER ?= tt
 
 # a failing command inside a pipe must fail the target
@@ -113,3 +113,37 @@ model-hd2-mismatch: model
 
 long-runs: model
 	$(PYTHON) char/model_long.py all -j $$(nproc)
+
+# load range, output range, settling and supply rejection, outside CI: doc/load_range.rst,
+# doc/output_range.rst and doc/settle_psrr.rst
+# Rows missed past the specified load or swing are what the sweeps are for, so signoff's status 1
+# is left to the generator, which fails on any figure missing from the run. A stale run folder is
+# removed first, because signoff leaves it in place when the configuration cannot be read.
+.PHONY: load-range output-range settle-psrr
+LOADS := 1p,2p,3p,4p,4.5p,5p
+SWINGS := 0.8,1.0,1.2,1.4,1.6,2.0
+JOBS ?= $(shell nproc)
+
+load-range: | build-folder
+	@corners=$$($(PYTHON) doc/values.py corners signoff/fda.limits.toml) || exit 1; \
+	rm -rf build/load_range; \
+	signoff sim signoff/fda.toml ac stb_dm --at cload=$(LOADS) --corner $$corners -j $(JOBS) --out build/load_range; \
+	status=$$?; [ $$status -le 1 ] || exit $$status; \
+	$(PYTHON) doc/load_range.py
+
+output-range: | build-folder
+	@corners=$$($(PYTHON) doc/values.py corners signoff/fda.limits.toml) || exit 1; \
+	rm -rf build/output_range; \
+	signoff sim signoff/fda.toml hd3 --at swing=$(SWINGS) --corner $$corners -j $(JOBS) --out build/output_range; \
+	status=$$?; [ $$status -le 1 ] || exit $$status; \
+	$(PYTHON) doc/output_range.py
+
+# the settle and psrr rows must hold, so a missed row fails the target once the table is written
+settle-psrr: | build-folder
+	@corners=$$($(PYTHON) doc/values.py corners signoff/fda.limits.toml) || exit 1; \
+	rm -rf build/settle_psrr build/psrr_corners; \
+	status=0; \
+	signoff sim signoff/fda.toml settle psrr -j $(JOBS) --out build/settle_psrr || status=1; \
+	signoff sim signoff/fda.toml psrr --samples 0 --corner $$corners -j $(JOBS) --out build/psrr_corners || status=1; \
+	$(PYTHON) doc/settle_psrr.py || exit 1; \
+	exit $$status
