@@ -57,6 +57,12 @@ def peak_to_peak(time, values, start, stop):
     return greatest - least
 
 
+def largest_excursion(time, values, start, stop):
+    """Return the value of largest magnitude over [start, stop], with its sign; the lower on a tie."""
+    least, greatest = window_extremes(time, values, start, stop)
+    return greatest if abs(greatest) > abs(least) else least
+
+
 def last_periods(time, frequency, periods):
     """Return the window (start, stop) of the last whole periods of frequency in the record."""
     time = np.asarray(time, dtype=float)

@@ -95,6 +95,30 @@ def test_window_extremes_interpolate_the_ends():
     assert transient.peak_to_peak(time, -3 * time, 2.5, 6.25) == pytest.approx(11.25)
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_largest_excursion_keeps_its_sign(sign):
+    time = np.linspace(0, 10e-6, 10001)
+    dips = sign * (-0.5e-3 - 14.5e-3 * np.sin(2 * math.pi * 1e6 * time) ** 8)
+    assert transient.largest_excursion(time, dips, 2e-6, 10e-6) == pytest.approx(sign * -15e-3, rel=1e-4)
+
+
+def test_largest_excursion_of_unequal_extremes_in_both_orders():
+    time = np.linspace(0, 10, 11)
+    rising = np.interp(time, [0, 10], [-3, 5])
+    assert transient.largest_excursion(time, rising, 0, 10) == 5
+    assert transient.largest_excursion(time, rising[::-1], 0, 10) == 5
+    assert transient.largest_excursion(time, -rising, 0, 10) == -5
+    assert transient.largest_excursion(time, np.interp(time, [0, 10], [-4, 4]), 0, 10) == -4
+
+
+def test_largest_excursion_of_a_garbled_record_raises():
+    time = np.linspace(0, 10, 11)
+    with pytest.raises(MeasureError, match="not finite"):
+        transient.largest_excursion(time, np.full(11, np.nan), 0, 10)
+    with pytest.raises(MeasureError, match="not inside"):
+        transient.largest_excursion(time, time, 5, 12)
+
+
 def test_last_periods_end_at_the_record_end():
     time = np.linspace(0, 80e-6, 8001)
     start, stop = transient.last_periods(time, 1e5, 2)

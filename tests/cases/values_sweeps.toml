@@ -29,6 +29,7 @@ deck = "benches/stb_dm.sp"
 [[bench]]
 name = "hd3"
 deck = "benches/hd3.sp"
+post = "python3 benches/hd3_figures.py --f0 1e6 --periods 8"
 
 [[bench]]
 name = "psrr"
