@@ -115,7 +115,7 @@ long-runs: model
 	$(PYTHON) char/model_long.py all -j $$(nproc)
 
 # load range, output range, settling and supply rejection, outside CI: doc/load_range.rst,
-# doc/output_range.rst and doc/settle_psrr.rst
+# doc/output_range.rst, doc/settling.rst and doc/supply_rejection.rst
 # Rows missed past the specified load or swing are what the sweeps are for, so signoff's status 1
 # is left to the generator, which fails on any figure missing from the run. A stale run folder is
 # removed first, because signoff leaves it in place when the configuration cannot be read.
