@@ -120,7 +120,7 @@ long-runs: model
 # is left to the generator, which fails on any figure missing from the run. A stale run folder is
 # removed first, because signoff leaves it in place when the configuration cannot be read.
 .PHONY: load-range output-range settle-psrr
-LOADS := 1p,2p,3p,4p,4.5p,5p
+LOADS := 1p,2p,3p,3.5p,4p,5p
 SWINGS := 0.8,1.0,1.2,1.4,1.6,2.0
 JOBS ?= $(shell nproc)
 
