@@ -102,3 +102,38 @@ The design plan was reviewed twice by reading it against the requirements, and t
      - minor
      - Claims corrected in fda_stage1 and the datasheet (0.02 to 0.33 V, against a threshold of about 0.8 V). An overdrive bench releases 0.5 V a side and times the recovery.
      - Project row overdrive_recovery (1 us) at every corner, 0.134 us worst (overdrive, run); the op bench prints the neutralizer Vgs (run).
+   * - 19
+     - The drawn first stage put every ratio-critical finger at a diffusion edge, with the dummies on separate islands. With sa, sb and sd from the drawing the settled output CM error was +25.3 to +32.1 mV and the offset +21.3 to +22.2 mV at the five corners. Magic's extraction carries no sa or sb, so no extracted run showed it.
+     - serious
+     - Every row continues its diffusion into two dummy fingers at each end, the references sit inside the tail row, and each half is the image of the other. The PMOS load units sit in short diffusions of their own at the reference length of their model bins, because their references are in blocks not drawn yet (doc/failures.rst). The extraction's gap stands in signoff/pending as a 'tool:' row, and the stress bench simulates fda_stage1's schematic with sa, sb and sd typed from the drawn rows, held to the drawing by tests/test_diffusion.py.
+     - Project rows stress_cm_error (10 mV) and stress_offset (3 mV) at every corner: STRESS_FIGURES (stress, run).
+   * - 20
+     - The halves of the drawn stage were routed unequally (o1n-tail 115.3 against o1p-tail 107.9 fF, inp-o1n 32.9 against inn-o1p 29.4 fF), and the differential PSRR at 1 MHz read -61 dB at tt where the schematic gives none.
+     - minor
+     - The pair row is its own image under a half-turn with the halves swapped and the rest of the cell is mirrored about its axis. Every coupling of one half equals its twin in the other within 0.3%. tests/test_layout.py checks that the halves' shapes are images of each other.
+     - Project row psrr_dm_1mhz (-50 dB, worst of 30 mismatch samples): PSRR_FIGURES (psrr, run); tests/test_layout.py (run).
+   * - 21
+     - The wire-load estimates on the routes between blocks went when stage 1 was drawn, though its extraction covers only its own wiring.
+     - minor
+     - fda_core_routes puts 10 fF on each input (about 100 um of met2 from R1, R2 and Cf to the gate bus) and 6 fF on each stage-1 output (about 60 um of met3 to the stage-2 gate and Rz), in every bench that wires fda_core out too.
+     - Every bench; the DM margin at ss_cold_rc_low moved from 64.25 to 64.17 degrees with them (stb_dm, run).
+   * - 22
+     - Past about 1.2 Vpp the CMFB pairs switch fully and the output CM falls (-36 mV at 1.6 Vpp at ss_cold_rc_low), which a failure note had called a solver state. With 5 pF per output the DM margin falls to 57.1 degrees at ss_cold_rc_low.
+     - minor
+     - The failure note is corrected. The datasheet states the output range over which the CM holds within 10 mV of vocm, and the load range over which 60 degrees holds, each from a run.
+     - ``make output-range`` and ``make load-range`` at the five corners: OUTPUT_RANGE_FIGURES (run).
+   * - 23
+     - The stage1_gm bench loaded stage 1 with a 60/0.2 stage-2 gate at 240 uA, while stage 2 is 100/0.2 at 400 uA.
+     - minor
+     - The bench loads stage 1 with fda_stage2 itself and holds the outputs at the level of a 100/0.2 device at 400 uA.
+     - stage1_gm row in signoff/fda_stage1.toml, 3.72 mS at ss_hot (run).
+   * - 24
+     - Rz (res_high_po, w = 2, l = 2.4) was taken as 390 Ohm, the body alone. With its heads it is about 590 Ohm at tt.
+     - minor
+     - Comments and datasheet corrected: 496 to 683 Ohm over the corners, 2.3 to 3.1 times 1/gm2, so the zero sits at about 70 to 140 MHz and gives 9 to 15 degrees of lead at the DM crossover. Nothing was resized.
+     - A probe of the resistor and of gm2 at the five corners (run); dm_phase_margin at every corner (stb_dm, run).
+   * - 25
+     - On a fresh clone the README's first command, ``make sim``, stopped because the GDS had not been drawn.
+     - minor
+     - ``make sim`` and ``make check`` build what they need, and the Python packages that the project imports are listed once in requirements.txt and installed by the targets that need them. The decks of the rows at other gain codes stop at any code but 4, and ``make sim`` lists those rows as not measured without failing.
+     - FRESH_CLONE_RUN

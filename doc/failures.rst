@@ -110,3 +110,22 @@ Model CM margin 1.5 degrees low
 -------------------------------
 
 The CMFB loop was first fitted in the servo bench, with the op amp's inputs held at AC ground and R2 to an ideal 0.9 V. The model's CM margin then read 1.4 to 1.7 degrees under the stb_cm bench's at the five corners. In use the inputs follow the output common mode through the feedback network, so each output sees R2 and Cf in series with R1 and the input capacitance. The model's outputs are stiff, so only a fit under the real loads can carry that. Fix: the CMFB loop is fitted by double injection at cmc inside the gain-of-4 stage, as stb_cm measures it, and the model's CM margin now lies within 0.2 degree of the transistors'.
+
+Ratio-critical fingers at the diffusion edges
+---------------------------------------------
+
+The first drawing of fda_stage1 put every unit whose current ratio matters at the end of its diffusion row, with the dummies on separate islands 0.27 um away: the tail reference XMTR and the fixed-share replica XMTR2 at the two ends of the tail row, o1p at both ends of the CMFB load row and XM1 at both ends of the pair row. The kit's nfet_01v8 and pfet_01v8 carry BSIM4's length-of-diffusion terms, which Magic's extraction leaves out, so no extracted run could see it. The stress bench (fda_stage1's schematic with sa, sb and sd from the drawn rows, ``signoff sim signoff/fda.toml stress`` at the five corners) gave a settled output CM error of +25.3 to +32.1 mV and a differential offset of +21.3 to +22.2 mV, against 10 and 3 mV.
+
+First fix: every row continues its diffusion into two dummy fingers at each end, XMTR and XMTR2 sit inside the tail row between tail fingers, and the pair, load and replica rows are arranged so that each half is the image of the other. The offset went to zero at every corner, but the CM error rose to +34.0 to +40.9 mV. Switching the stress off one group of devices at a time (tt) showed where it came from: the CMFB load share gave +22.3 mV, the fixed share +8.8 mV, the tail row +3.1 mV and the pair and replicas under 0.3 mV. The kit's pfet has a strong length-of-diffusion term. A 10/0.35 finger carries 2.8 times its unstressed current 0.3 um from both diffusion edges and 0.67 times deep inside a long row. The two PMOS load shares copy references in blocks that are not drawn yet (the pbias diode in fda_bias and the CMFB diodes in fda_cmfb), which the bench simulates without sa and sb, that is at the reference geometry of their model bins (saref 1.75 um at L = 0.35 and 3 um at L = 1). The interior fingers of the long load rows sat far beyond it and carried less current than their references.
+
+Second fix: LOAD_FIX_TEXT
+
+Tail row of 5 um fingers
+------------------------
+
+Drawing the tail in 5 um fingers, so that XMTR and XMTR2 could each be a two-finger unit with the tail's own neighbours, moved the output common mode by -4.3 mV at tt (settled CM error -4.75 mV, CM shift at 100 kHz -5.37 mV against 5 mV). XMTR sets nbias, and the CMFB tails in fda_cmfb, single 20 um fingers, copy it, and the kit's models take the finger width into their geometry terms. Fix: the tail row keeps 10 um fingers, and XMTR and XMTR2 each share their drain with an off finger (gate and source on vss), XMOR and XMOR2, so each sits in a two-finger unit like the tail fingers.
+
+Halves unequal in the extraction
+--------------------------------
+
+The first drawing routed the two halves differently: o1n-tail 115.3 fF against o1p-tail 107.9 fF and inp-o1n 32.9 fF against inn-o1p 29.4 fF, and the differential PSRR at 1 MHz read -61 dB at tt where the schematic gives none. Mirroring the risers was not enough. The output bands still saw 8% more vss on one side, because Magic's sidewall halo (8 um) reached past the substrate rails to the tail row, the load rows gave 5% more cmc and 3% more pbias to the band nearer each gate bus, and the nbias and pbias risers sat inside the halo of the output risers (o1n-nbias 2.10 fF against o1p-nbias 1.24 fF). Fix: met2 over the rails on both sides of the pair row, output bands moved inward on the load rows with vdd guards along both edges and equal lengths in both rows, and 16 um between the tail row and the replica rows. Every pair of coupling capacitances of the two halves is now equal within 0.02%, and the differential PSRR of the extraction without mismatch is -91.6 dB at tt.
