@@ -52,15 +52,30 @@ XMDR2 tr2 vss tr2 vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=4 ad=13.7 as=13.7 p
 
 * fixed load share, 90 uA a side, from the replica bias
 * 4.5 copies of the 20/1 replica diode at 1 uA/um; the long gate keeps their
-* gm and flicker small beside the pair's. Eight fingers a side, so the row holds
-* both sides as two-finger units in common centroid.
-XMLFP o1p pbias vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=1 nf=8 ad=12.6 as=12.6 pd=92.24 ps=92.24 sa=3.038 sb=4.319 sd=1.377
-XMLFN o1n pbias vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=1 nf=8 ad=12.6 as=12.6 pd=92.24 ps=92.24 sa=4.319 sb=3.038 sd=1.377
+* gm and flicker small beside the pair's.
+* Each finger is its own island between two dummies a side, 2.825 um from both
+* edges, near the bin's 3 um reference. The diode it copies is in fda_bias, which
+* is not drawn and is simulated at that reference, where the kit's pfet carries
+* its unstressed current; deep in a long row these fingers would carry far less.
+* fda_bias must draw its diode as such an island too.
+* BSIM4's evenly spaced fingers cannot all sit 2.825 um from the edges, so sa, sb
+* and sd here give the drawn inverse sums, which is all the model reads, with sd
+* at the island's gate gap (0.05 um for the dummies, whose sums need it closer).
+XMLFP o1p pbias vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=1 nf=8 ad=12.6 as=12.6 pd=92.24 ps=92.24 sa=0.525 sb=0.525 sd=0.280
+XMLFN o1n pbias vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=1 nf=8 ad=12.6 as=12.6 pd=92.24 ps=92.24 sa=0.525 sb=0.525 sd=0.280
+* the dummy beside each fixed-share drain, off with its gate and far side on vdd;
+* LVS keeps it because its near side is on the output
+XMDFP o1p vdd vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=1 nf=8 ad=12.6 as=12.6 pd=92.24 ps=92.24 sa=1.609 sb=0.011 sd=0.050
+XMDFN o1n vdd vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=1 nf=8 ad=12.6 as=12.6 pd=92.24 ps=92.24 sa=0.011 sb=1.609 sd=0.050
 
 * CMFB load share, 80/0.35 at about 1.1 uA/um
 * The width centres the settled output CM on vocm over the corners, and the low
 * density matches the CMFB diodes. L = 0.35 keeps the gate load on cmc small.
-XMLCP o1p cmc vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.35 nf=8 ad=11.6 as=11.6 pd=96 ps=96 sa=1.637 sb=2.256 sd=0.820
-XMLCN o1n cmc vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.35 nf=8 ad=11.6 as=11.6 pd=96 ps=96 sa=2.256 sb=1.637 sd=0.820
+* Two fingers on one drain make an island between two dummies a side, 1.525 and
+* 2.155 um from the edges, whose mean inverse is that of the bin's 1.75 um
+* reference. The CMFB diodes it copies are in fda_cmfb, which is not drawn and is
+* simulated at that reference, so fda_cmfb must draw them as such islands too.
+XMLCP o1p cmc vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.35 nf=8 ad=11.2 as=11.2 pd=82.24 ps=82.24 sa=0.114 sb=0.114 sd=3.709
+XMLCN o1n cmc vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=0.35 nf=8 ad=11.2 as=11.2 pd=82.24 ps=82.24 sa=0.114 sb=0.114 sd=3.709
 
 .ends fda_stage1

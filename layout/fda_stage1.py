@@ -18,6 +18,15 @@ FIXED_W, FIXED_L, FIXED_FINGERS = 11.25, 1, 8
 CMFB_W, CMFB_L, CMFB_FINGERS = 10, 0.35, 8
 DUMMY_FINGERS = 2
 
+# Active fingers of one load island: one for the fixed share, so that it sits 2.825 um from both
+# edges at its bin's reference of 3 um, and two on one drain for the CMFB share, 1.525 and 2.155 um
+# from the edges, whose mean inverse matches its bin's 1.75 um.
+FIXED_UNIT, CMFB_UNIT = 1, 2
+ISLAND_GAP = 0.6
+
+# output risers, x from the axis; each net's pair are the mirror images of the other net's
+OUTPUT_RISERS = {"o1n": (-15.5, 11.5), "o1p": (-11.5, 15.5)}
+
 # Order of the two halves A and B along a row: reversed, it is the other half's order, and
 # both halves have their centroid at the row's centre.
 HALVES = "ABBABAAB"
@@ -116,15 +125,17 @@ class Row:
     """One diffusion island of contacted fingers that ends in dummy fingers at both ends.
 
     sequence alternates source/drain nets and gate nets of the active fingers: [sd, gate, sd, ...,
-    gate, sd]. DUMMY_FINGERS dummies at each end carry the end strip's net on both sides and
-    dummy_gate on their gates, contacted on the sides that dummy_sides gives (left end, right end).
-    Active gates are contacted on the side that sides gives for their net. Strips run the finger's
-    height in met1 unless straps gives a net its own span.
+    gate, sd]. DUMMY_FINGERS dummies at each end carry dummy_gate on their gates, contacted on the
+    sides that dummy_sides gives (left end, right end). Their strips carry the end strip's net, or
+    outer where given. Active gates are contacted on the side that sides gives for their net. Strips
+    run the finger's height in met1 unless straps gives a net its own span.
     """
 
-    def __init__(self, x, y, width, length, sequence, sides, dummy_gate, dummy_sides, kind="n", straps=None):
+    def __init__(self, x, y, width, length, sequence, sides, dummy_gate, dummy_sides, kind="n", straps=None,
+                 outer=None):
         first, last = sequence[0], sequence[-1]
-        sequence = [first, dummy_gate] * DUMMY_FINGERS + list(sequence) + [dummy_gate, last] * DUMMY_FINGERS
+        sequence = ([outer or first, dummy_gate] * DUMMY_FINGERS + list(sequence)
+                    + [dummy_gate, outer or last] * DUMMY_FINGERS)
         fingers = (len(sequence) - 1) // 2
         gate_sides = [sides.get(net) for net in sequence[1::2]]
         gate_sides[:DUMMY_FINGERS] = [dummy_sides[0]] * DUMMY_FINGERS
@@ -132,6 +143,7 @@ class Row:
 
         self.x0, self.y0, self.y1 = x, y, y + width
         self.width, self.length, self.kind = width, length, kind
+        self.dummy_gate = dummy_gate
         self.straps = straps or {}
         self.sd = []
         self.pads = []
@@ -220,22 +232,31 @@ class Row:
         box("met1", x0, y0, x1, y1)
         return x0, y0, x1, y1
 
-    def tie_dummies(self, rails, over_strips=False):
+    def tie_dummies(self, rails, strips=None):
         """met1 from the gate contacts of each end's dummies to the rail on their side (rails gives
-        the y of the rail below and above). over_strips also covers the dummy strips, which are
-        then on that rail too."""
+        the y of the rail below and above). strips also covers the strips from the row's end
+        inwards that are on the dummies' gate net, which are then on that rail too: "row" through
+        the row's height, "outside" from the row's edge to the rail."""
         for end in ("left", "right"):
             pads = [(x, side) for x, _, side, place in self.pads if place == end]
             side = pads[0][1]
             xs = [x for x, _ in pads]
             x0, x1 = min(xs) - 0.145, max(xs) + 0.145
-            if over_strips:
-                strips = [x for x, _ in self.sd]
-                x0, x1 = (self.x0, strips[DUMMY_FINGERS] + STRIP / 2) if end == "left" else (strips[-1 - DUMMY_FINGERS] - STRIP / 2, self.x1)
+            if strips:
+                places = self.sd[:DUMMY_FINGERS + 1] if end == "left" else self.sd[::-1][:DUMMY_FINGERS + 1]
+                tied = []
+                for x, net in places:
+                    if net != self.dummy_gate:
+                        assert abs(x - (x1 if end == "left" else x0)) >= STRIP / 2 + 0.14
+                        break
+                    tied.append(x)
+                x0, x1 = (self.x0, max(x1, tied[-1] + STRIP / 2)) if end == "left" else (min(x0, tied[-1] - STRIP / 2), self.x1)
             if side == "top":
-                box("met1", x0, self.y0 if over_strips else self.y1 + BUS_GAP, x1, rails[1])
+                low = {"row": self.y0, "outside": self.y1}.get(strips, self.y1 + BUS_GAP)
+                box("met1", x0, low, x1, rails[1])
             else:
-                box("met1", x0, rails[0], x1, self.y1 if over_strips else self.y0 - BUS_GAP)
+                high = {"row": self.y1, "outside": self.y0}.get(strips, self.y0 - BUS_GAP)
+                box("met1", x0, rails[0], x1, high)
 
 
 def band(rows, net, y0, y1, reach=()):
@@ -297,12 +318,21 @@ def tail_sequence():
     return sequence
 
 
-def load_sequence(gate):
-    """Two-finger units of the two load halves (o1p, o1n) on shared drains, sources on vdd."""
-    sequence = ["vdd"]
-    for drain in halves("o1p", "o1n"):
-        sequence += [gate, drain, gate, "vdd"]
-    return sequence
+def load_sequence(gate, drain, unit):
+    """Active fingers of one load island, sources on vdd: two on a shared drain, or one with its
+    drain right for o1p and left for o1n, so that a band is its own image under a half-turn."""
+    if unit == 2:
+        return ["vdd", gate, drain, gate, "vdd"]
+    assert unit == 1
+    return ["vdd", gate, drain] if drain == "o1p" else [drain, gate, "vdd"]
+
+
+def gate_bus(rows, net, reach=()):
+    """met1 over the gate contacts of one net along rows of one height, on to any x in reach; returns its box."""
+    spans = [row.bus(net) for row in rows]
+    x0, x1 = min([span[0] for span in spans] + list(reach)), max([span[2] for span in spans] + list(reach))
+    box("met1", x0, spans[0][1], x1, spans[0][3])
+    return x0, spans[0][1], x1, spans[0][3]
 
 
 def replica_sequence(drain, source):
@@ -315,7 +345,7 @@ def replica_sequence(drain, source):
 
 def draw():
     global axis
-    assert 2 * REPLICA_FINGERS == len(HALVES) and CMFB_FINGERS == FIXED_FINGERS == len(HALVES)
+    assert 2 * REPLICA_FINGERS == len(HALVES)
 
     pair_width = width_of(2 * (PAIR_FINGERS + NEUTRALIZER_FINGERS) + 2 * DUMMY_FINGERS, PAIR_L)
     left_edge = 1.6
@@ -335,9 +365,9 @@ def draw():
     pair_y = rail_mid + RAIL_GAP
     pair_top = pair_y + PAIR_W
     rail_high = pair_top + RAIL_GAP
-    load_centre = rail_high + 0.3 + 0.14 + BUS + BUS_GAP + 0.6 + FIXED_W / 2
-    load_half = max(FIXED_W, CMFB_W) / 2
-    rail_vdd = load_centre + load_half + 1.2
+    fixed_y = rail_high + 0.3 + 0.14 + BUS + BUS_GAP + 0.6
+    rail_vdd = fixed_y + FIXED_W + 1.2
+    cmfb_y = rail_vdd + 1.2
 
     # pair and neutralizers
     # The o1n band lies low by the inn bus and the o1p band high by the inp bus, so each output
@@ -371,7 +401,7 @@ def draw():
                ("bottom", "bottom"),
                straps={net: (tail_y + low - 0.3, tail_y + high + 0.3) for net, (low, high) in
                        {**tail_bands, "tr2": tail_bands["tr"]}.items()})
-    tail.tie_dummies((rail_low, rail_mid), over_strips=True)
+    tail.tie_dummies((rail_low, rail_mid), strips="row")
     tail.extend("vss", rail_low)
     for x, net, _, end in tail.pads:
         if net == "vss" and end is None:
@@ -412,60 +442,66 @@ def draw():
     for x in (centre - 6.0, centre + 6.0):
         riser(x, tail_low[1], across_high, [(tail_low[1::2], 2), (tail_band[1::2], 2)])
 
-    # PMOS loads in their own well, the CMFB share left and the fixed share right of the axis
-    # Each row is its own image under a half-turn about its centre with the halves swapped. Its
-    # two risers, o1n left and o1p right of its centre, are the mirror images of the other row's.
-    cmfb_width = width_of(2 * CMFB_FINGERS + 2 * DUMMY_FINGERS, CMFB_L)
-    fixed_width = width_of(2 * FIXED_FINGERS + 2 * DUMMY_FINGERS, FIXED_L)
-    offset = max(cmfb_width, fixed_width) / 2 + 0.6
-    load_bands = {"low": (-3.0, -0.5), "high": (0.5, 3.0)}
+    # PMOS loads in their own well, the fixed share's islands in the band below the vdd rail and
+    # the CMFB share's above it, each island its own diffusion with its dummies
+    # Each band keeps the halves' order about the axis and is its own image under a half-turn
+    # about its centre with the halves swapped. The output bands alternate between the two, and
+    # vdd guards in met1 and met2 line both edges of each band, so that o1p and o1n see the same
+    # vdd, substrate and gate buses.
+    load_bands = {"low": (-1.5, -0.5), "high": (0.5, 1.5)}
 
-    def load_straps(low_net, high_net):
-        return {net: (load_centre + low - 0.3, load_centre + high + 0.3)
-                for net, (low, high) in zip((low_net, high_net), load_bands.values())}
+    def load_band(y, width, length, gate, fingers, unit, sides, nets):
+        count = 2 * fingers // unit
+        assert count % len(HALVES) == 0
+        island_width = width_of(unit + 2 * DUMMY_FINGERS, length)
+        middle = y + width / 2
+        straps = {net: (middle + low - 0.3, middle + high + 0.3) for net, (low, high) in zip(nets, load_bands.values())}
+        x = centre - (count * island_width + (count - 1) * ISLAND_GAP) / 2
+        islands = []
+        for drain in halves("o1p", "o1n") * (count // len(HALVES)):
+            # In a single-finger island the dummy beside the drain has its other side on vdd,
+            # so that it stays off and adds no o1 diffusion beyond the active drain's.
+            islands.append(Row(x, y, width, length, load_sequence(gate, drain, unit), {gate: sides[0]}, "vdd",
+                               (sides[1], sides[1]), "p", straps=straps, outer="vdd"))
+            x += island_width + ISLAND_GAP
+        x0, x1 = islands[0].x0, islands[-1].x1
+        box("psdm", x0 - 0.125, y - 0.125, x1 + 0.125, y + width + 0.125)
+        for island in islands:
+            island.extend("vdd", rail_vdd)
+            island.tie_dummies((rail_vdd, rail_vdd), strips="outside")
+        half_turns.append(((centre - 1000, y, centre + 1000, y + width), (centre, middle)))
+        for guard in (y, y + width - 0.5):
+            box("met1", x0, guard, x1, guard + 0.5)
+            box("met2", x0, guard, x1, guard + 0.5)
+            cuts("via", x0 + 0.1, guard + 0.1, x1 - 0.1, guard + 0.4, 0.15, 2.0)
+        outputs = {net: band(islands, net, middle + low, middle + high, reach=(x0, x1))
+                   for net, (low, high) in zip(nets, load_bands.values())}
+        return islands, outputs
 
-    cmfb = Row(centre - offset - cmfb_width / 2, load_centre - CMFB_W / 2, CMFB_W, CMFB_L, load_sequence("cmc"),
-               {"cmc": "bottom"}, "vdd", ("top", "top"), "p", straps=load_straps("o1n", "o1p"))
-    fixed = Row(centre + offset - fixed_width / 2, load_centre - FIXED_W / 2, FIXED_W, FIXED_L,
-                load_sequence("pbias"), {"pbias": "bottom"}, "vdd", ("top", "top"), "p", straps=load_straps("o1p", "o1n"))
-    for row in (cmfb, fixed):
-        row.extend("vdd", rail_vdd)
-        row.tie_dummies((None, rail_vdd), over_strips=True)
-        x, _ = row.centre
-        half_turns.append(((x - offset + 0.3, load_centre - load_half, x + offset - 0.3, load_centre + load_half),
-                           (x, load_centre)))
-    cmc_bus = cmfb.bus("cmc")
-    pbias_bus = fixed.bus("pbias", reach=(pbias_x + 0.5,))
-    label("met1", "cmc", (cmc_bus[0] + cmc_bus[2]) / 2, (cmc_bus[1] + cmc_bus[3]) / 2)
-    label("met1", "pbias", (fixed.x0 + fixed.x1) / 2, (pbias_bus[1] + pbias_bus[3]) / 2)
-    # The bands of both rows run the longer row's length, and vdd guards in met1 and met2 line
-    # both edges of each row, so that each output band sees the same vdd, substrate and gate bus
-    # in either row.
-    span = fixed_width / 2
-    load = {}
-    for row, nets in ((cmfb, ("o1n", "o1p")), (fixed, ("o1p", "o1n"))):
-        x, _ = row.centre
-        for y in (row.y0 + 0.2, row.y1 - 0.7):
-            box("met1", x - span, y, x + span, y + 0.5)
-            box("met2", x - span, y, x + span, y + 0.5)
-            cuts("via", x - span + 0.1, y + 0.1, x + span - 0.1, y + 0.4, 0.15, 2.0)
-        for net, (low, high) in zip(nets, load_bands.values()):
-            load[row, net] = band([row], net, load_centre + low, load_centre + high, reach=(x - span, x + span))
+    fixed, fixed_outputs = load_band(fixed_y, FIXED_W, FIXED_L, "pbias", FIXED_FINGERS, FIXED_UNIT,
+                                     ("bottom", "top"), ("o1p", "o1n"))
+    cmfb, cmfb_outputs = load_band(cmfb_y, CMFB_W, CMFB_L, "cmc", CMFB_FINGERS, CMFB_UNIT,
+                                   ("top", "bottom"), ("o1p", "o1n"))
+    pbias_bus = gate_bus(fixed, "pbias", reach=(pbias_x + 0.5,))
+    cmc_bus = gate_bus(cmfb, "cmc")
+    label("met1", "pbias", centre, (pbias_bus[1] + pbias_bus[3]) / 2)
+    label("met1", "cmc", centre, (cmc_bus[1] + cmc_bus[3]) / 2)
 
-    rail_x0, rail_x1 = centre - offset - span - 0.6, centre + offset + span + 0.6
+    rail_x0 = min(fixed[0].x0, cmfb[0].x0) - 0.6
+    rail_x1 = 2 * centre - rail_x0
     tap_rail(rail_x0, rail_x1, rail_vdd, "n")
-    box("nwell", rail_x0 - 0.4, load_centre - load_half - 1.0, rail_x1 + 0.4, rail_vdd + 0.205 + 0.4)
+    box("nwell", rail_x0 - 0.4, fixed_y - 1.0, rail_x1 + 0.4, cmfb_y + CMFB_W + 1.0)
     label("met1", "vdd", centre, rail_vdd)
 
     # pbias from the right replica up to the fixed share's gates
     riser(pbias_x, pbias_band[1], pbias_bus[3], [(pbias_band[1::2], 2), (pbias_bus[1::2], 1)])
 
-    # outputs up to the loads, one riser a net through each load row
-    for row in (cmfb, fixed):
-        x, _ = row.centre
-        for net, shift in (("o1n", -2.0), ("o1p", 2.0)):
-            pair_band = o1p_band if net == "o1p" else o1n_band
-            riser(x + shift, across_low, load_centre + load_half, [(pair_band[1::2], 2), (load[row, net][1::2], 2)])
+    # outputs up to both load bands, two risers a net
+    for net, shifts in OUTPUT_RISERS.items():
+        pair_band = o1p_band if net == "o1p" else o1n_band
+        for shift in shifts:
+            riser(centre + shift, across_low, cmfb_y + CMFB_W,
+                  [(pair_band[1::2], 2), (fixed_outputs[net][1::2], 2), (cmfb_outputs[net][1::2], 2)])
 
     # substrate taps, joined at both ends
     for y in (rail_low, rail_mid, rail_high):

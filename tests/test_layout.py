@@ -51,8 +51,8 @@ def test_rows_end_in_dummies(drawn):
         ends = row.gates[:2] + row.gates[-2:]
         assert all(gate == rail for _, gate, _, _ in ends), f"row at x {row.x0:g}, y {row.y0:g} has an active end finger"
         assert row.gates[2][1] != rail and row.gates[-3][1] != rail
-        # dummy source and drain on one net
-        assert all(left == right for _, _, left, right in ends)
+        # each dummy off: source and drain on one net, or one of them on the rail with the gate
+        assert all(left == right or rail in (left, right) for _, _, left, right in ends)
 
 
 def piecewise(region):
