@@ -18,9 +18,9 @@ FIXED_W, FIXED_L, FIXED_FINGERS = 11.25, 1, 8
 CMFB_W, CMFB_L, CMFB_FINGERS = 10, 0.35, 8
 DUMMY_FINGERS = 2
 
-# Active fingers of one load island: one for the fixed share, so that it sits 2.825 um from both
-# edges at its bin's reference of 3 um, and two on one drain for the CMFB share, 1.525 and 2.155 um
-# from the edges, whose mean inverse matches its bin's 1.75 um.
+# Active fingers of one load island: one for the fixed share, 2.825 um from both edges, near its
+# bin's 3 um reference, and two on one drain for the CMFB share, 1.525 and 2.155 um from the
+# edges, whose mean inverse matches its bin's 1.75 um.
 FIXED_UNIT, CMFB_UNIT = 1, 2
 ISLAND_GAP = 0.6
 
@@ -445,9 +445,10 @@ def draw():
     # PMOS loads in their own well, the fixed share's islands in the band below the vdd rail and
     # the CMFB share's above it, each island its own diffusion with its dummies
     # Each band keeps the halves' order about the axis and is its own image under a half-turn
-    # about its centre with the halves swapped. The output bands alternate between the two, and
-    # vdd guards in met1 and met2 line both edges of each band, so that o1p and o1n see the same
-    # vdd, substrate and gate buses.
+    # about its centre with the halves swapped. o1p takes the lower output band in both, so that
+    # each net has one band beside the vdd rail and one beside the well's edge, and vdd guards in
+    # met1 and met2 line both edges of each band, so that o1p and o1n see the same vdd, substrate
+    # and gate buses.
     load_bands = {"low": (-1.5, -0.5), "high": (0.5, 1.5)}
 
     def load_band(y, width, length, gate, fingers, unit, sides, nets):
