@@ -61,12 +61,12 @@ XMDR2 tr2 vss tr2 vss sky130_fd_pr__nfet_01v8 w=80 l=0.25 nf=4 ad=13.7 as=13.7 p
 * BSIM4's evenly spaced fingers cannot all sit 2.825 um from the edges, so sa, sb
 * and sd here give the drawn inverse sums, which is all the model reads, with sd
 * at the island's gate gap (0.05 um for the dummies, whose sums need it closer).
-XMLFP o1p pbias vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=1 nf=8 ad=12.6 as=12.6 pd=92.24 ps=92.24 sa=0.525 sb=0.525 sd=0.280
-XMLFN o1n pbias vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=1 nf=8 ad=12.6 as=12.6 pd=92.24 ps=92.24 sa=0.525 sb=0.525 sd=0.280
+XMLFP o1p pbias vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=1 nf=8 ad=12.6 as=12.6 pd=92.24 ps=92.24 sa=0.040 sb=0.040 sd=3.375
+XMLFN o1n pbias vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=1 nf=8 ad=12.6 as=12.6 pd=92.24 ps=92.24 sa=0.040 sb=0.040 sd=3.375
 * the dummy beside each fixed-share drain, off with its gate and far side on vdd;
 * LVS keeps it because its near side is on the output
-XMDFP o1p vdd vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=1 nf=8 ad=12.6 as=12.6 pd=92.24 ps=92.24 sa=1.609 sb=0.011 sd=0.050
-XMDFN o1n vdd vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=1 nf=8 ad=12.6 as=12.6 pd=92.24 ps=92.24 sa=0.011 sb=1.609 sd=0.050
+XMDFP o1p vdd vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=1 nf=8 ad=12.6 as=12.6 pd=92.24 ps=92.24 sa=1.606 sb=0.010 sd=0.053
+XMDFN o1n vdd vdd vdd sky130_fd_pr__pfet_01v8 w=90 l=1 nf=8 ad=12.6 as=12.6 pd=92.24 ps=92.24 sa=0.010 sb=1.606 sd=0.053
 
 * CMFB load share, 80/0.35 at about 1.1 uA/um
 * The width centres the settled output CM on vocm over the corners, and the low

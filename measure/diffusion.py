@@ -105,11 +105,20 @@ def drawn_fingers(rows, devices):
     return found
 
 
+LOWEST = 1e-4
+HIGHEST = 1e4
+
+
+def _reachable(target, length, fingers, sd):
+    return inverse_distances(HIGHEST, HIGHEST, sd, length, fingers)[0] < target < \
+        inverse_distances(LOWEST, LOWEST, sd, length, fingers)[0]
+
+
 def _solve(target, length, fingers, sd):
     """The sa at which BSIM4's inverse sum equals target, by bisection (it falls as sa grows)."""
-    low, high = 1e-4, 1e4
-    if not inverse_distances(high, high, sd, length, fingers)[0] < target < inverse_distances(low, low, sd, length, fingers)[0]:
+    if not _reachable(target, length, fingers, sd):
         raise MeasureError(f"no sa gives an inverse distance of {target:.6g} /um")
+    low, high = LOWEST, HIGHEST
     for _ in range(200):
         middle = (low * high) ** 0.5
         if inverse_distances(middle, middle, sd, length, fingers)[0] > target:
@@ -130,14 +139,20 @@ def drawn_inverses(fingers, length):
 def equivalent(fingers, length):
     """sa, sb and sd of BSIM4's evenly spaced multi-finger form with the drawn inverse sums.
 
-    sd is the mean gap between the device's own gates, and sa and sb are then solved so that
-    Inv_sa and Inv_sb equal the drawn fingers' means. An interdigitated device thus keeps its
-    true length-of-diffusion term though its fingers are not evenly spaced.
+    sd starts as the mean gap between the device's own gates, and sa and sb are then solved so
+    that Inv_sa and Inv_sb equal the drawn fingers' means. An interdigitated device thus keeps its
+    true length-of-diffusion term though its fingers are not evenly spaced. A device spread over
+    islands of its own has fingers near the edges but gates far apart, which evenly spaced fingers
+    cannot reach, so sd is halved until both sums can be met.
     """
     count = len(fingers)
     lefts = sorted(left for left, _, _ in fingers)
     sd = (lefts[-1] - lefts[0]) / (count - 1) - length if count > 1 else 0.0
     inv_sa, inv_sb = drawn_inverses(fingers, length)
+    while count > 1 and not (_reachable(inv_sa, length, count, sd) and _reachable(inv_sb, length, count, sd)):
+        sd /= 2
+        if sd < 1e-3:
+            raise MeasureError(f"no evenly spaced form gives inverse distances of {inv_sa:.6g} and {inv_sb:.6g} /um")
     return _solve(inv_sa, length, count, sd), _solve(inv_sb, length, count, sd), sd
 
 

@@ -117,3 +117,17 @@ def test_schematic_stress_matches_the_drawn_rows():
         assert typed == pytest.approx(drawn, rel=0.01), device.name
         if device.fingers > 1:
             assert device.params["sd"] > 0, f"{device.name}: BSIM4 ignores sa and sb when nf > 1 and sd = 0"
+
+
+def test_device_on_islands_of_its_own_keeps_its_inverse_sums():
+    # eight single-finger islands, each with two dummies a side, 40 um apart
+    islands = [row(40.0 * k, 1.0, 2, ["vdd"] * 4 + ["vdd", "g", "a", "vdd", "vdd"] + ["vdd"] * 4, kind="p")
+               for k in range(8)]
+    devices = diffusion.read_devices(".subckt c a vdd\nXA a g vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=8\n"
+                                     "XD a vdd vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=8\n.ends\n", "c")
+    fingers = diffusion.drawn_fingers(islands, devices)["XA"]
+    assert [round(sa, 3) for _, sa, _ in fingers] == [0.265 + 2 * 1.28] * 8
+    sa, sb, sd = diffusion.equivalent(fingers, 1.0)
+    assert 0 < sd < 40.0 - 1.0
+    model = diffusion.inverse_distances(sa, sb, sd, 1.0, 8)
+    assert model == pytest.approx(diffusion.drawn_inverses(fingers, 1.0), rel=1e-9)
