@@ -22,6 +22,9 @@ FIT_TOPS = (100e6, 150e6, 200e6, 300e6)
 JUDGED_BAND = (1e3, 100e6)
 CAPACITANCE_BAND = (5e6, 50e6)
 CROSS_BAND = (1e3, 100e3)
+# The drawn first stage puts a third doublet into the CM loop (near 70 MHz at ss_cold), which
+# two doublets left 10.7% off there.
+CM_ORDERS = ((2, 5), (3, 6))
 DIFFERENTIAL_ERROR = 0.10
 COMMON_MODE_ERROR = 0.10
 
@@ -103,7 +106,8 @@ def fit_parameters(runs, operating, vdd):
 
     # CM loop
     loop = loopgain.double_injection(runs["cm_v"]["vx"], runs["cm_v"]["vy"], runs["cm_i"]["ix"], runs["cm_i"]["iy"])
-    _, cm_loop, cm_error = fit.best_fit(runs["cm_v"].scale, loop, 2, 5, fit.common_mode_loop, FIT_TOPS, FIT_LOW, JUDGED_BAND)
+    _, cm_loop, cm_error = fit.best_order(runs["cm_v"].scale, loop, CM_ORDERS, fit.common_mode_loop, FIT_TOPS, FIT_LOW,
+                                          JUDGED_BAND)
     if cm_error > COMMON_MODE_ERROR:
         raise MeasureError(f"the CM loop fit is {cm_error:.1%} off somewhere in its band, over {COMMON_MODE_ERROR:.0%}")
     loop_on_dm = np.interp(np.log(freq), np.log(runs["cm_v"].scale), loop.real) + 1j * np.interp(

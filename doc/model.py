@@ -41,6 +41,8 @@ PARAMETERS = [
     ("fcz1", "MHz", 1e-6, "CM loop, first doublet zero"),
     ("fcp3", "MHz", 1e-6, "CM loop, second doublet pole"),
     ("fcz2", "MHz", 1e-6, "CM loop, second doublet zero"),
+    ("fcp4", "MHz", 1e-6, "CM loop, third doublet pole (equal to its zero where two doublets fit best)"),
+    ("fcz3", "MHz", 1e-6, "CM loop, third doublet zero"),
     ("fcn", "MHz", 1e-6, "CM loop, natural frequency of the pair"),
     ("qc", "", 1, "CM loop, quality factor of the pair"),
     ("vcm_rest", "V", 1, "output CM of the fit"),

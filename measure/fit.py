@@ -52,6 +52,8 @@ class CommonModeLoop(NamedTuple):
     fcz2: float
     fcn: float
     qc: float
+    fcp4: float
+    fcz3: float
 
 
 class HalfPolynomial(NamedTuple):
@@ -157,27 +159,49 @@ def differential_path(fitted):
 
 
 def common_mode_loop(fitted):
-    """Group two zeros and five poles into the CM loop's sections."""
-    if fitted.zeros.size != 2 or fitted.poles.size != 5:
-        raise MeasureError(f"the CM loop takes two zeros and five poles, the fit has {fitted.zeros.size} and {fitted.poles.size}")
+    """Group the CM loop's roots into sections: a dominant pole, two or three pole-zero doublets
+    and a high-frequency pair. With two doublets the third is returned as a pole and a zero at the
+    same frequency, the pair's, which cancel."""
+    doublets = fitted.zeros.size
+    if doublets not in (2, 3) or fitted.poles.size != doublets + 3:
+        raise MeasureError(f"the CM loop takes two or three zeros and three poles more, the fit has "
+                           f"{fitted.zeros.size} and {fitted.poles.size}")
     if fitted.gain <= 0:
         raise MeasureError(f"the CM loop gain is {fitted.gain:.4g} at DC, not positive, so the loop is not negative feedback")
     dominant, rest = _dominant(fitted.poles)
 
-    # A complex pair is the high-frequency pair, and the other two each close a doublet with a
-    # zero. With all four real, the highest two make the pair.
+    # A complex pair is the high-frequency pair, and the others each close a doublet with a
+    # zero. With all real, the highest two make the pair.
     complex_roots = np.abs(rest.imag) > 1e-6 * np.abs(rest)
     if complex_roots.sum() == 2:
         pair, middle = rest[complex_roots], rest[~complex_roots].real
     elif complex_roots.sum() == 0:
         rest = rest[np.argsort(np.abs(rest))]
-        middle, pair = rest[:2].real, rest[2:]
+        middle, pair = rest[:doublets].real, rest[doublets:]
     else:
         raise MeasureError(f"the CM loop has more than one complex pair: {_hertz(rest)}")
     natural, quality = _pair(pair)
     zeros = sorted((_zero(zero) for zero in fitted.zeros), key=abs)
     middle = sorted(-middle / (2 * np.pi))
-    return CommonModeLoop(fitted.gain, dominant, middle[0], zeros[0], middle[1], zeros[1], natural, quality)
+    third = (middle[2], zeros[2]) if doublets == 3 else (natural, natural)
+    return CommonModeLoop(fitted.gain, dominant, middle[0], zeros[0], middle[1], zeros[1], natural, quality, *third)
+
+
+def best_order(freq, response, orders, sections, tops, low, judged):
+    """best_fit over each (zeros, poles) in orders, and the closest of them; an order that no
+    band fits is passed over, and if none fits the reasons of all are raised."""
+    best, reasons = None, []
+    for zeros, poles in orders:
+        try:
+            found = best_fit(freq, response, zeros, poles, sections, tops, low, judged)
+        except MeasureError as error:
+            reasons.append(f"{zeros} zeros and {poles} poles: {error}")
+            continue
+        if best is None or found[2] < best[2]:
+            best = found
+    if best is None:
+        raise MeasureError("; ".join(reasons))
+    return best
 
 
 def _dominant(poles):

@@ -9,8 +9,8 @@ module fda_core(inp, inn, outp, outn, vocm, ibias, vdd, vss);
 
     // differential path states: dominant pole, then the Miller pair with its zero
     electrical dm1, dm2, dm2rate;
-    // common-mode loop states: dominant pole, two doublets, the high-frequency pair
-    electrical cm1, cm2, cm3, cm4, cm4rate;
+    // common-mode loop states: dominant pole, three doublets, the high-frequency pair
+    electrical cm1, cm2, cm3, cm5, cm4, cm4rate;
 
     // input
     parameter real cin_ground = 1p from [0:inf);
@@ -38,13 +38,15 @@ module fda_core(inp, inn, outp, outn, vocm, ibias, vdd, vss);
     parameter real ldc = 0;
     parameter real acc = 0;
 
-    // common-mode loop T(s) = t0 (1 + s/wcz1)(1 + s/wcz2) / ((1 + s/wcp1)(1 + s/wcp2)(1 + s/wcp3)(1 + s/(qc wcn) + (s/wcn)^2))
+    // common-mode loop T(s) = t0 (1 + s/wcz1)(1 + s/wcz2)(1 + s/wcz3) / ((1 + s/wcp1)(1 + s/wcp2)(1 + s/wcp3)(1 + s/wcp4)(1 + s/(qc wcn) + (s/wcn)^2))
     parameter real t0 = 1000 from (0:inf);
     parameter real fcp1 = 30k from (0:inf);
     parameter real fcp2 = 1M from (0:inf);
     parameter real fcz1 = 2M exclude 0;
     parameter real fcp3 = 10M from (0:inf);
     parameter real fcz2 = 20M exclude 0;
+    parameter real fcp4 = 200M from (0:inf);
+    parameter real fcz3 = 200M exclude 0;
     parameter real fcn = 200M from (0:inf);
     parameter real qc = 0.7 from (0:inf);
     parameter real vcm_rest = 0.9;
@@ -63,7 +65,7 @@ module fda_core(inp, inn, outp, outn, vocm, ibias, vdd, vss);
 
     real vid, vic, drive, state, leak, y, u, even, sense, error, centre, clamp;
     real second, third;
-    real tp1, tz, tn, tcp1, tcp2, tcp3, tcz1, tcz2, tcn;
+    real tp1, tz, tn, tcp1, tcp2, tcp3, tcp4, tcz1, tcz2, tcz3, tcn;
 
     // linear up to knee, then tanh towards limit
     analog function real soft_clip;
@@ -89,6 +91,8 @@ module fda_core(inp, inn, outp, outn, vocm, ibias, vdd, vss);
         tcp3 = 1 / (`M_TWO_PI * fcp3);
         tcz1 = 1 / (`M_TWO_PI * fcz1);
         tcz2 = 1 / (`M_TWO_PI * fcz2);
+        tcp4 = 1 / (`M_TWO_PI * fcp4);
+        tcz3 = 1 / (`M_TWO_PI * fcz3);
         tcn = 1 / (`M_TWO_PI * fcn);
 
         // input capacitance, neutralizers in
@@ -130,7 +134,8 @@ module fda_core(inp, inn, outp, outn, vocm, ibias, vdd, vss);
         I(cm2, vss) <+ V(cm2, vss) + ddt(tcp2 * V(cm2, vss)) - V(cm1, vss) - ddt(tcz1 * V(cm1, vss));
         I(cm3, vss) <+ V(cm3, vss) + ddt(tcp3 * V(cm3, vss)) - V(cm2, vss) - ddt(tcz2 * V(cm2, vss));
         I(cm4rate, vss) <+ V(cm4rate, vss) - ddt(tcn * V(cm4, vss));
-        I(cm4, vss) <+ V(cm4, vss) + V(cm4rate, vss) / qc + ddt(tcn * V(cm4rate, vss)) - V(cm3, vss);
+        I(cm5, vss) <+ V(cm5, vss) + ddt(tcp4 * V(cm5, vss)) - V(cm3, vss) - ddt(tcz3 * V(cm3, vss));
+        I(cm4, vss) <+ V(cm4, vss) + V(cm4rate, vss) / qc + ddt(tcn * V(cm4rate, vss)) - V(cm5, vss);
 
         // outputs, the differential signal leaking ldc into both
         I(outp, vss) <+ (V(outp, vss) - centre - u - even - ldc * y) / rout;

@@ -61,9 +61,43 @@ def test_real_pole_pair_gives_its_quality():
 def test_common_mode_loop_is_recovered_in_section_order():
     freq = sweep()
     loop = fit.common_mode_loop(fit.rational_fit(freq, common_mode(freq), 2, 5, BAND))
-    expected = fit.CommonModeLoop(1300.0, 30e3, 1.4e6, 2.4e6, 13e6, 21e6, 210e6, 0.72)
+    # the third doublet of a two-doublet fit cancels at the high-frequency pair
+    expected = fit.CommonModeLoop(1300.0, 30e3, 1.4e6, 2.4e6, 13e6, 21e6, 210e6, 0.72, 210e6, 210e6)
     for name, value in loop._asdict().items():
         assert value == pytest.approx(getattr(expected, name), rel=1e-3), name
+
+
+def three_doublets(freq):
+    return common_mode(freq) * first_order(freq, 260e6, 72e6)
+
+
+def test_third_doublet_is_recovered_above_the_other_two():
+    freq = sweep()
+    loop = fit.common_mode_loop(fit.rational_fit(freq, three_doublets(freq), 3, 6, BAND))
+    expected = fit.CommonModeLoop(1300.0, 30e3, 1.4e6, 2.4e6, 13e6, 21e6, 210e6, 0.72, 260e6, 72e6)
+    for name, value in loop._asdict().items():
+        assert value == pytest.approx(getattr(expected, name), rel=1e-3), name
+
+
+def test_best_order_takes_three_doublets_where_two_fall_short():
+    freq = sweep()
+    response = three_doublets(freq)
+    fitted, loop, error = fit.best_order(freq, response, ((2, 5), (3, 6)), fit.common_mode_loop, (BAND[1],), BAND[0],
+                                         BAND)
+    assert fitted.zeros.size == 3
+    assert error < 1e-3
+    assert loop.fcz3 == pytest.approx(72e6, rel=1e-3)
+    # and two where two are enough, whichever order comes first
+    plain = common_mode(freq)
+    for orders in (((2, 5), (3, 6)), ((3, 6), (2, 5))):
+        _, _, error = fit.best_order(freq, plain, orders, fit.common_mode_loop, (BAND[1],), BAND[0], BAND)
+        assert error < 1e-3
+
+
+def test_best_order_with_no_order_that_fits_raises():
+    freq = sweep()
+    with pytest.raises(MeasureError, match="1 zeros and 3 poles"):
+        fit.best_order(freq, common_mode(freq), ((1, 3),), fit.common_mode_loop, (BAND[1],), BAND[0], BAND)
 
 
 def test_doubled_response_doubles_the_gain_alone():
