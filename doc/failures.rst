@@ -129,3 +129,8 @@ Halves unequal in the extraction
 --------------------------------
 
 The first drawing routed the two halves differently: o1n-tail 115.3 fF against o1p-tail 107.9 fF and inp-o1n 32.9 fF against inn-o1p 29.4 fF, and the differential PSRR at 1 MHz read -61 dB at tt where the schematic gives none. Mirroring the risers was not enough. The output bands still saw 8% more vss on one side, because Magic's sidewall halo (8 um) reached past the substrate rails to the tail row, the load rows gave 5% more cmc and 3% more pbias to the band nearer each gate bus, and the nbias and pbias risers sat inside the halo of the output risers (o1n-nbias 2.10 fF against o1p-nbias 1.24 fF). Fix: met2 over the rails on both sides of the pair row, output bands moved inward on the load rows with vdd guards along both edges and equal lengths in both rows, and 16 um between the tail row and the replica rows. Every pair of coupling capacitances of the two halves is now equal within 0.02%, and the differential PSRR of the extraction without mismatch is -91.6 dB at tt.
+
+Model CM loop fit short of the relaid cell
+------------------------------------------
+
+With the first stage relaid, the model bench stopped at ss_cold: the CM loop fitted with two doublets was 10.7% off somewhere up to 100 MHz, over the bench's own 10%, and 8.9% off at ss_hot. The relaid cell's CM loop has up to 1 dB more gain near 30 MHz and up to 7 degrees less lag from 30 to 100 MHz than the first drawing's (ss_cold). No band from 100 to 300 MHz did better with two doublets, while three zeros and six poles fitted it within 0.71%, with a third doublet of about 72 MHz (zero) and 260 MHz (pole). Two probes left the two-doublet fit at 10.8%: the nbias riser stopped at the tail's gates, which took the coupling from the stage-1 outputs to nbias from 1.4 fF to 0.03 fF, and the pair row's end dummies moved off tail. We took the new shape to be the cell's own. Fix: the CM loop is fitted with two doublets and with three, and the closer fit is kept. The model carries a third doublet, whose pole and zero sit together at the high-frequency pair where two fit best. The CM loop now fits within 1.04% at every corner.

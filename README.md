@@ -57,29 +57,45 @@ Every row of `signoff run signoff/fda.toml` of 2026-12-25, least, typical and gr
 |---|---|---|---|---|---|---|
 | gain_tt | 3.978 | 3.978 | 3.978 | V/V | 3.92 to 4.08 | extraction |
 | gain | 3.965 | 3.979 | 3.987 | V/V | 3.92 to 4.08 | extraction |
-| bandwidth | 13.11 | 17.54 | 24 | MHz | >= 10 | extraction |
-| dm_phase_margin | 64.25 | 71.31 | 78.97 | deg | >= 60 | extraction |
-| cm_phase_margin | 61.31 | 67.91 | 74.43 | deg | >= 55 | extraction |
-| startup | 1.06 | 1.151 | 1.372 | us | <= 20 | extraction |
-| hd3 | -105.1 | -101.6 | -96.79 | dBc | <= -50 | extraction |
-| hd3_stretch | -105.1 | -101.6 | -96.79 | dBc | <= -60 (stretch) | extraction |
+| bandwidth | 13.13 | 17.56 | 24.02 | MHz | >= 10 | extraction |
+| dm_phase_margin | 63.91 | 70.97 | 78.62 | deg | >= 60 | extraction |
+| cm_phase_margin | 61.35 | 67.04 | 72.56 | deg | >= 55 | extraction |
+| startup | 1.06 | 1.151 | 1.369 | us | <= 20 | extraction |
+| hd3 | -104.9 | -101.4 | -96.69 | dBc | <= -50 | extraction |
+| hd3_stretch | -104.9 | -101.4 | -96.69 | dBc | <= -60 (stretch) | extraction |
 | noise | 13.3 | 15.68 | 18.42 | nV/rtHz | <= 20 | extraction |
-| cm_to_dm | -67.97 | -52.56 (median of 30 samples) | -44.5 | dB | <= -30 | extraction |
-| cin_ratio | 0.2017 | 0.2017 | 0.2017 |  | <= 0.5 | extraction |
-| power | 2.611 | 2.611 | 2.611 | mW | <= 3 | extraction |
-| model_agreement | 0.1575 | 0.1775 | 0.2684 | % | <= 10 | model and extraction |
-| startup_vocm_late | 0.9246 | 0.9246 | 1.083 | us | <= 20 | extraction |
+| cm_to_dm | -70.91 | -56.73 (median of 30 samples) | -43.25 | dB | <= -30 | extraction |
+| cin_ratio | 0.2047 | 0.2047 | 0.2047 |  | <= 0.5 | extraction |
+| power | 2.612 | 2.612 | 2.612 | mW | <= 3 | extraction |
+| model_agreement | 0.1362 | 0.1711 | 0.2508 | % | <= 10 | model and extraction |
+| gain_x2 |  | none: the programmable gain is not built yet: ac, stb_dm and stb_cm stop at any gain code but 4 |  | V/V | 1.96 to 2.04 | pending |
+| gain_x8 |  | none: the programmable gain is not built yet: ac, stb_dm and stb_cm stop at any gain code but 4 |  | V/V | 7.84 to 8.16 | pending |
+| dm_phase_margin_x2 |  | none: the programmable gain is not built yet: ac, stb_dm and stb_cm stop at any gain code but 4 |  | deg | >= 60 | pending |
+| dm_phase_margin_x8 |  | none: the programmable gain is not built yet: ac, stb_dm and stb_cm stop at any gain code but 4 |  | deg | >= 60 | pending |
+| cm_phase_margin_x2 |  | none: the programmable gain is not built yet: ac, stb_dm and stb_cm stop at any gain code but 4 |  | deg | >= 55 | pending |
+| cm_phase_margin_x8 |  | none: the programmable gain is not built yet: ac, stb_dm and stb_cm stop at any gain code but 4 |  | deg | >= 55 | pending |
+| gain_change |  | none: the gain control logic is not built yet, and with it the gain_step bench |  | us | <= 2 | pending |
+| logic_bench |  | none: the gain control logic and its self-checking testbench are not built yet |  |  | <= 0 | pending |
+| logic_reset |  | none: the gain control logic and its Icarus reset test are not built yet |  |  | <= 0 | pending |
+| logic_setup_slack |  | none: the gain control logic and its OpenROAD flow script are not built yet |  | ns | >= 0 | pending |
+| logic_hold_slack |  | none: the gain control logic and its OpenROAD flow script are not built yet |  | ns | >= 0 | pending |
+| logic_route |  | none: the gain control logic and its OpenROAD flow script are not built yet |  |  | <= 0 | pending |
+| startup_vocm_late | 0.9174 | 0.9174 | 1.083 | us | <= 20 | extraction |
 | saturation_margin | 104.8 | 118.9 | 130.6 | mV | >= 50 | extraction |
-| output_offset | -8.627 | -0.07815 (mean, with mean -+ 3 sigma as min and max) | 8.471 | mV | -15 to 15 | extraction |
-| output_cm_error | -15.33 | -1.184 (mean, with mean -+ 3 sigma as min and max) | 12.97 | mV | -20 to 20 | extraction |
-| overdrive_recovery | 0.1143 | 0.134 | 0.134 | us | <= 1 | extraction |
-| settled_cm_error | -2.584 | -0.4542 | 2.572 | mV | -10 to 10 | extraction |
-| cm_shift_100khz | -2.969 | -0.9078 | 1.65 | mV | -5 to 5 | extraction |
-| cm_ripple_100khz | 0.4679 | 0.9733 | 1.653 | mV | <= 10 | extraction |
-| cm_shift_1mhz | -2.967 | -0.9041 | 1.655 | mV | -5 to 5 | extraction |
-| cm_ripple_1mhz | 0.4329 | 0.9494 | 1.674 | mV | <= 10 | extraction |
-| model_bandwidth | 13.08 | 17.51 | 23.94 | MHz | >= 10 | model |
+| output_offset | -10.91 | -1.342 (mean, with mean -+ 3 sigma as min and max) | 8.223 | mV | -15 to 15 | extraction |
+| output_cm_error | -17.82 | -1.28 (mean, with mean -+ 3 sigma as min and max) | 15.26 | mV | -20 to 20 | extraction |
+| overdrive_recovery | 0.114 | 0.1343 | 0.1429 | us | <= 1 | extraction |
+| settled_cm_error | -2.075 | 0.01805 | 2.993 | mV | -10 to 10 | extraction |
+| cm_shift_100khz | -2.414 | -0.4059 | 2.091 | mV | -5 to 5 | extraction |
+| cm_ripple_100khz | 0.41 | 0.9095 | 1.551 | mV | <= 10 | extraction |
+| cm_shift_1mhz | -2.412 | -0.402 | 2.096 | mV | -5 to 5 | extraction |
+| cm_ripple_1mhz | 0.4066 | 0.8851 | 1.569 | mV | <= 10 | extraction |
+| model_bandwidth | 13.1 | 17.53 | 23.96 | MHz | >= 10 | model |
 | model_gain | 3.965 | 3.979 | 3.987 | V/V | 3.92 to 4.08 | model |
+| stress_cm_error | 1.028 | 3.214 | 5.986 | mV | -10 to 10 | schematic with sa, sb and sd from the layout |
+| stress_offset | -5.203e-09 | 9.686e-10 | 3.688e-09 | mV | -3 to 3 | schematic with sa, sb and sd from the layout |
+| settling_001 | 104.7 | 108.6 | 139 | ns | <= 150 | extraction |
+| psrr_dm_1mhz | -89.15 | -62.26 (median of 30 samples) | -54.02 | dB | <= -50 | extraction |
 
 <!-- end of results -->
 
