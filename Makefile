@@ -82,7 +82,8 @@ build-folder:
 	@mkdir -p build
 
 # crossings and schematic against extraction, outside CI
-# signoff sim exits 1 on a missed row, and the table is written before the target fails.
+# signoff sim exits 1 on a row missed or not measured (the x2 and x8 codes until they are built),
+# and the table is written before the target fails.
 .PHONY: crossings compare
 
 crossings: packages | build-folder

@@ -106,12 +106,12 @@ The design plan was reviewed twice by reading it against the requirements, and t
      - The drawn first stage put every ratio-critical finger at a diffusion edge, with the dummies on separate islands. With sa, sb and sd from the drawing the settled output CM error was +25.3 to +32.1 mV and the offset +21.3 to +22.2 mV at the five corners. Magic's extraction carries no sa or sb, so no extracted run showed it.
      - serious
      - Every row continues its diffusion into two dummy fingers at each end, the references sit inside the tail row, and each half is the image of the other. The PMOS load units sit in short diffusions of their own at the reference length of their model bins, because their references are in blocks not drawn yet (doc/failures.rst). The extraction's gap stands in signoff/pending as a 'tool:' row, and the stress bench simulates fda_stage1's schematic with sa, sb and sd typed from the drawn rows, held to the drawing by tests/test_diffusion.py.
-     - Project rows stress_cm_error (10 mV) and stress_offset (3 mV) at every corner: STRESS_FIGURES (stress, run).
+     - Project rows stress_cm_error (10 mV) and stress_offset (3 mV) at every corner: +1.0 to +6.0 mV and no offset (stress, run); tests/test_diffusion.py (run).
    * - 20
      - The halves of the drawn stage were routed unequally (o1n-tail 115.3 against o1p-tail 107.9 fF, inp-o1n 32.9 against inn-o1p 29.4 fF), and the differential PSRR at 1 MHz read -61 dB at tt where the schematic gives none.
      - minor
-     - The pair row is its own image under a half-turn with the halves swapped and the rest of the cell is mirrored about its axis. Every coupling of one half equals its twin in the other within 0.3%. tests/test_layout.py checks that the halves' shapes are images of each other.
-     - Project row psrr_dm_1mhz (-50 dB, worst of 30 mismatch samples): PSRR_FIGURES (psrr, run); tests/test_layout.py (run).
+     - The pair row is its own image under a half-turn with the halves swapped and the rest of the cell is mirrored about its axis. Every coupling of one half lies within 1% of its twin in the other. tests/test_layout.py checks that the halves' shapes are images of each other.
+     - Project row psrr_dm_1mhz (-50 dB, worst of 30 mismatch samples): -54.0 dB at tt (psrr, run), and -87.4 to -90.4 dB without mismatch at the five corners (``make settle-psrr``, run); tests/test_layout.py (run).
    * - 21
      - The wire-load estimates on the routes between blocks went when stage 1 was drawn, though its extraction covers only its own wiring.
      - minor
@@ -121,7 +121,7 @@ The design plan was reviewed twice by reading it against the requirements, and t
      - Past about 1.2 Vpp the CMFB pairs switch fully and the output CM falls (-36 mV at 1.6 Vpp at ss_cold_rc_low), which a failure note had called a solver state. With 5 pF per output the DM margin falls to 57.1 degrees at ss_cold_rc_low.
      - minor
      - The failure note is corrected. The datasheet states the output range over which the CM holds within 10 mV of vocm, and the load range over which 60 degrees holds, each from a run.
-     - ``make output-range`` and ``make load-range`` at the five corners: OUTPUT_RANGE_FIGURES (run).
+     - ``make output-range`` and ``make load-range`` at the five corners: the output CM stays within 10 mV of vocm at every instant up to 1.2 Vpp, and 60 degrees hold up to 3.5 pF, with 59.0 degrees at 4 pF at ss_cold_rc_low (run).
    * - 23
      - The stage1_gm bench loaded stage 1 with a 60/0.2 stage-2 gate at 240 uA, while stage 2 is 100/0.2 at 400 uA.
      - minor

@@ -45,7 +45,7 @@ DM margin set by the resistor corner
 
 Over the crossings the first cut's DM margin depended on the passive corner alone: 60 degrees with res and cap low and 72 degrees with them high, at any process and temperature. The nulling resistor (res_high_po, w = 2, l = 1.8) was taken at its body alone, about 290 Ohm, and so read as sitting under 1/gm2 of the 240 uA stage 2 (357 Ohm at ss_cold), with the zero in the right half plane. With its heads it is 415 to 568 Ohm over the corners, 1.2 to 1.5 times 1/gm2, so the zero was in the left half plane but far out, and a low resistor corner moved it further out and took its lead away from the crossover. Raising Rz alone bought margin but cost bandwidth: at a body value of 585 Ohm the margin was 67.8 degrees and the bandwidth 9.7 MHz at 85 C with res and cap high.
 
-Fix: stage 2 at 400 uA a side with W scaled to keep the stage-1 outputs where they were, Rz of w = 2, l = 2.4, and Cc cut from 7.2 to 4.6 pF. With its heads Rz is 496 to 683 Ohm over the corners, 2.3 to 3.1 times 1/gm2 (a probe of the resistor and of gm2 at the five corners), so the zero sits at about 70 to 140 MHz, four to six times the DM crossover, and gives 9 to 15 degrees of lead there. The margin is now MARGIN_FIGURE.
+Fix: stage 2 at 400 uA a side with W scaled to keep the stage-1 outputs where they were, Rz of w = 2, l = 2.4, and Cc cut from 7.2 to 4.6 pF. With its heads Rz is 496 to 683 Ohm over the corners, 2.3 to 3.1 times 1/gm2 (a probe of the resistor and of gm2 at the five corners), so the zero sits at about 70 to 140 MHz, four to six times the DM crossover, and gives 9 to 15 degrees of lead there. The margin is now 63.9 degrees at ss_cold_rc_low and the bandwidth 13.1 MHz at ss_hot on the extraction.
 
 Cascode gate of the bias
 ------------------------
@@ -118,7 +118,7 @@ The first drawing of fda_stage1 put every unit whose current ratio matters at th
 
 First fix: every row continues its diffusion into two dummy fingers at each end, XMTR and XMTR2 sit inside the tail row between tail fingers, and the pair, load and replica rows are arranged so that each half is the image of the other. The offset went to zero at every corner, but the CM error rose to +34.0 to +40.9 mV. Switching the stress off one group of devices at a time (tt) showed where it came from: the CMFB load share gave +22.3 mV, the fixed share +8.8 mV, the tail row +3.1 mV and the pair and replicas under 0.3 mV. The kit's pfet has a strong length-of-diffusion term. A 10/0.35 finger carries 2.8 times its unstressed current 0.3 um from both diffusion edges and 0.67 times deep inside a long row. The two PMOS load shares copy references in blocks that are not drawn yet (the pbias diode in fda_bias and the CMFB diodes in fda_cmfb), which the bench simulates without sa and sb, that is at the reference geometry of their model bins (saref 1.75 um at L = 0.35 and 3 um at L = 1). The interior fingers of the long load rows sat far beyond it and carried less current than their references.
 
-Second fix: LOAD_FIX_TEXT
+Second fix: each load unit sits in a short diffusion of its own, drawn at the reference length of its bin. A unit of the CMFB share is two dummies, two fingers sharing their drain and two dummies, which puts its fingers 1.5 and 2.2 um from the edges. Each finger of the fixed share has an island of its own with two dummies a side, 2.8 um from both edges. Two-finger islands there (2.8 and 4.1 um) left 2 mV more CM error at every corner, typed by hand into the schematic before drawing. The stress bench now gives +1.0 to +6.0 mV of CM error (ss_hot the largest) and no offset at the five corners. What remains comes mostly from nbias, which XMTR sets inside the tail row and the CMFB tails in fda_cmfb copy. fda_bias and fda_cmfb must draw their references the same way when they are drawn. The residue still shows at full swing: with the stress, the schematic run of ``make compare`` gives a CM shift of 5.9 mV at ss_hot, over the 5 mV of its project rows, which the extracted runs meet. It stands in signoff/pending until fda_cmfb is drawn.
 
 Tail row of 5 um fingers
 ------------------------
@@ -128,7 +128,7 @@ Drawing the tail in 5 um fingers, so that XMTR and XMTR2 could each be a two-fin
 Halves unequal in the extraction
 --------------------------------
 
-The first drawing routed the two halves differently: o1n-tail 115.3 fF against o1p-tail 107.9 fF and inp-o1n 32.9 fF against inn-o1p 29.4 fF, and the differential PSRR at 1 MHz read -61 dB at tt where the schematic gives none. Mirroring the risers was not enough. The output bands still saw 8% more vss on one side, because Magic's sidewall halo (8 um) reached past the substrate rails to the tail row, the load rows gave 5% more cmc and 3% more pbias to the band nearer each gate bus, and the nbias and pbias risers sat inside the halo of the output risers (o1n-nbias 2.10 fF against o1p-nbias 1.24 fF). Fix: met2 over the rails on both sides of the pair row, output bands moved inward on the load rows with vdd guards along both edges and equal lengths in both rows, and 16 um between the tail row and the replica rows. Every pair of coupling capacitances of the two halves is now equal within 0.02%, and the differential PSRR of the extraction without mismatch is -91.6 dB at tt.
+The first drawing routed the two halves differently: o1n-tail 115.3 fF against o1p-tail 107.9 fF and inp-o1n 32.9 fF against inn-o1p 29.4 fF, and the differential PSRR at 1 MHz read -61 dB at tt where the schematic gives none. Mirroring the risers was not enough. The output bands still saw 8% more vss on one side, because Magic's sidewall halo (8 um) reached past the substrate rails to the tail row, the load rows gave 5% more cmc and 3% more pbias to the band nearer each gate bus, and the nbias and pbias risers sat inside the halo of the output risers (o1n-nbias 2.10 fF against o1p-nbias 1.24 fF). Fix: met2 over the rails on both sides of the pair row, output bands moved inward on the load rows with vdd guards along both edges and equal lengths in both rows, and 16 um between the tail row and the replica rows. Every pair of coupling capacitances of the two halves is now equal within 0.02%, and the differential PSRR of the extraction without mismatch is -88.8 dB at tt (``make settle-psrr``).
 
 Model CM loop fit short of the relaid cell
 ------------------------------------------

@@ -21,17 +21,23 @@ PLOTS = ROOT / "doc" / "plots"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ss_cold_rc_low"]
 
 
+def signoff_sim(arguments):
+    """signoff sim exits 1 when a row is missed or not measured (the x2 and x8 codes until they are
+    built) and 2 when it cannot run; the first leaves the records, whose reading fails if one is missing."""
+    result = subprocess.run(["signoff", "sim", *arguments], cwd=ROOT, capture_output=True, text=True)
+    if result.returncode > 1:
+        raise subprocess.CalledProcessError(result.returncode, result.args, result.stdout, result.stderr)
+
+
 def simulate(bench, corner):
-    subprocess.run(["signoff", "sim", "signoff/fda.toml", bench, "--corner", corner],
-                   cwd=ROOT, check=True, capture_output=True)
+    signoff_sim(["signoff/fda.toml", bench, "--corner", corner])
     return ROOT / "build" / "signoff" / f"fda.sim.{bench}" / "spec" / bench / corner
 
 
 # signoff sim empties its output folder, so each run of char/plots.toml gets its own
 def characterize(bench, corner):
     out = Path("build") / "plots" / f"{bench}.{corner}"
-    subprocess.run(["signoff", "sim", "char/plots.toml", bench, "--corner", corner, "--out", str(out)],
-                   cwd=ROOT, check=True, capture_output=True)
+    signoff_sim(["char/plots.toml", bench, "--corner", corner, "--out", str(out)])
     return ROOT / out / "spec" / bench / corner
 
 
