@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design plan was reviewed twice by reading it against the requirements, and the first cut once more by running its benches. Each row is one finding, with what the design does about it and the run that covers it, or why that run has not happened yet. Figures name their bench and corner and come from ``signoff run signoff/fda.toml`` with fda_stage1 extracted, unless the row says otherwise. Crossings are the 17 corners of doc/crossings.rst (``make crossings``), also with fda_stage1 extracted.
+The design plan was reviewed twice by reading it against the requirements, the first cut once more by running its benches, and the signed-off design with its drawn first stage again by running its benches (rows 19 to 25). Each row is one finding, with what the design does about it and the run that covers it, or why that run has not happened yet. Figures name their bench and corner and come from ``signoff run signoff/fda.toml`` with fda_stage1 extracted, unless the row says otherwise. Crossings are the 17 corners of doc/crossings.rst (``make crossings``), also with fda_stage1 extracted.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +30,7 @@ The design plan was reviewed twice by reading it against the requirements, and t
    * - 4
      - The HD3 budget used the loop gain at 1 MHz, but the third harmonic is corrected at 3 MHz, where 1 + T is near 11 dB at ss_hot.
      - serious
-     - No change to the budget's method. The closed-loop first cut was run at ss_hot early and gave -81.4 dBc (``make hd3-ss-hot``), and the circuit as it stands gives -96.8 dBc there. The open-loop HD3 of fda_core that the budget names was not simulated.
+     - No change to the budget's method. The closed-loop first cut was run at ss_hot early and gave -81.4 dBc (``make hd3-ss-hot``), and the circuit as it stands gives -96.7 dBc there. The open-loop HD3 of fda_core that the budget names was not simulated.
      - hd3 row at every corner, -96.8 dBc worst at ss_hot (hd3, run).
    * - 5
      - The planted fault that must move a figure of the model can fail nothing, because the model is refitted from the same netlist.
@@ -46,7 +46,7 @@ The design plan was reviewed twice by reading it against the requirements, and t
      - The CM loop budget gives 53 to 55 degrees at its edge at ff_cold.
      - minor
      - The cmc node pole was kept far out (CMFB loads and diodes at L = 0.35, the boost filtered above 1.6 MHz). The CM crossover is 14 to 23 MHz, still above the budget's half of the DM crossover, and the margin holds with 6 degrees to spare.
-     - cm_phase_margin, 61.3 degrees at ss_cold_rc_low and 58.3 at the worst crossing (stb_cm, run).
+     - cm_phase_margin, 61.4 degrees at ss_cold_rc_low and 58.6 at the worst crossing (stb_cm, run).
    * - 8
      - Body effect leaves the tail about 60 mV above saturation at ss_cold.
      - minor
@@ -56,7 +56,7 @@ The design plan was reviewed twice by reading it against the requirements, and t
      - res_high_po is +18% at ss_hot, and the combined models give 2.06%/sqrt(W L) mismatch, not 3.88%.
      - minor
      - Budgets use the combined models that signoff loads. R1 and R2 are 2.85 um wide.
-     - noise at ss_hot, 18.4 nV/rtHz (run); cm_to_dm over 30 samples, -44.5 dB worst (cm2dm, run).
+     - noise at ss_hot, 18.4 nV/rtHz (run); cm_to_dm over 30 samples, -43.3 dB worst (cm2dm, run).
    * - 10
      - The stage-1 outputs sit lower than planned, and the Cc range did not match the GBW budget.
      - minor
@@ -76,12 +76,12 @@ The design plan was reviewed twice by reading it against the requirements, and t
      - DM margin 60.5 to 60.6 degrees at cold or hot with res and cap low, whatever the process, and 10.9 MHz of bandwidth at 85 C with res and cap high. The nulling resistor (w = 2 um, l = 1.8 um) is 415 to 568 Ohm over the corners with its heads, not the 290 Ohm of its body, and so 1.2 (R low) to 1.5 (R high) times the 357 Ohm of 1/gm2 at ss and -20 C. Its zero sat far out in the left half plane and moved with the resistor corner. Extraction of the pair's wiring would take more.
      - serious
      - Fifth locked corner ss_cold_rc_low. Stage 2 at 400 uA a side (100/0.2 um) raises the output pole, Rz of 590 Ohm at tt (496 to 682 Ohm and 2.3 to 3.1 times 1/gm2 over the corners, from the operating point through ``signoff sim --schematic`` beside one resistor of the same size) brings the zero in to about 70 to 140 MHz in the left half plane, and Cc of 4.6 pF restores the bandwidth at the slow end. On the schematic the design reaches 66.0 degrees, 12.7 MHz and 18.5 nV/rtHz at every corner and crossing (``signoff sim char/crossings.toml ... --schematic``, run).
-     - dm_phase_margin and bandwidth at five corners, 64.3 degrees and 13.1 MHz worst on the extraction; crossings, 63.1 degrees and 12.85 MHz worst (run); doc/extraction.rst (``make compare``, run).
+     - dm_phase_margin and bandwidth at five corners, 63.9 degrees and 13.1 MHz worst on the extraction; crossings, 62.7 degrees and 12.87 MHz worst (run); doc/extraction.rst (``make compare``, run).
    * - 14
      - At 0.8 Vpp out the output CM sat 14 mV low with 36 mV pp ripple at 2f at tt, and 34 mV low with 71 mV peaks at sf, 1.71 V, -20 C. Each CMFB pair switched fully, its tail moved towards triode at the output troughs, and XMCA1 entered triode at the peaks.
      - serious
      - The CMFB senses level-shifted outputs (a fifth of the way to vdd, with MIMs in the resistor ratio), degenerates each pair with 3.2 kOhm between split 40 uA tails, and raises cmc with a low-density diode. The tails copy nbias, and cmc keeps 0.3 of its diode with the rest a filtered copy of cmr, which restores the accuracy that the degeneration costs (doc/failures.rst).
-     - Project rows cm_shift_100khz and cm_shift_1mhz (within 5 mV) and cm_ripple_100khz and cm_ripple_1mhz (10 mV pp) at every corner: -3.0 to 1.7 mV and 1.7 mV pp worst (tran, hd3, run); crossings, -4.5 mV and 1.8 mV pp worst (run).
+     - Project rows cm_shift_100khz and cm_shift_1mhz (within 5 mV) and cm_ripple_100khz and cm_ripple_1mhz (10 mV pp) at every corner: -2.4 to 2.1 mV and 1.6 mV pp worst (tran, hd3, run); crossings, -3.9 mV and 1.9 mV pp worst (run).
    * - 15
      - The PMOS bias units had 25 to 32 mV above Vdsat and the cascode-gate sink XMN2 25 to 48 mV at ss_cold and at sf, 1.71 V, -20 C.
      - minor
@@ -91,17 +91,17 @@ The design plan was reviewed twice by reading it against the requirements, and t
      - The output offset (sigma 2.8 mV) and the output CM error (sigma 5.8 mV) from mismatch were printed nowhere.
      - minor
      - A mismatch bench prints both at 30 fixed-seed samples.
-     - Project rows output_offset (15 mV) and output_cm_error (20 mV) as mean plus and minus 3 sigma: -8.6 to 8.5 mV and -15.3 to 13.0 mV (mismatch, run).
+     - Project rows output_offset (15 mV) and output_cm_error (20 mV) as mean plus and minus 3 sigma: -10.9 to 8.2 mV and -17.8 to 15.3 mV (mismatch, run).
    * - 17
      - The output CM followed vocm only near 0.9 V: 14 mV off at 0.80 V (ss_cold), 61 mV at 0.70 V and 29 mV at 1.10 V (sf, -20 C), because the CMFB tails and XMCA1 left saturation.
      - minor
      - The level-shifted CMFB holds the output CM on vocm for vocm from 0.8 to 1.0 V, the range that the datasheet states. Outside it nothing is claimed.
-     - Project row settled_cm_error (10 mV) with vocm at 0.8, 0.9 and 1.0 V at every corner, 2.6 mV worst (tran, run); crossings, 4.6 mV worst (run).
+     - Project row settled_cm_error (10 mV) with vocm at 0.8, 0.9 and 1.0 V at every corner, 3.0 mV worst (tran, run); crossings, 4.1 mV worst (run).
    * - 18
      - The neutralizers' Vgs reaches 0.327 V at sf, 1.71 V, -20 C, above the 0.3 V that the comments claimed, and under 0.5 V of overdrive a side they invert.
      - minor
      - Claims corrected in fda_stage1 and the datasheet (0.02 to 0.33 V, against a threshold of about 0.8 V). An overdrive bench releases 0.5 V a side and times the recovery.
-     - Project row overdrive_recovery (1 us) at every corner, 0.134 us worst (overdrive, run); the op bench prints the neutralizer Vgs (run).
+     - Project row overdrive_recovery (1 us) at every corner, 0.143 us worst (overdrive, run); the op bench prints the neutralizer Vgs (run).
    * - 19
      - The drawn first stage put every ratio-critical finger at a diffusion edge, with the dummies on separate islands. With sa, sb and sd from the drawing the settled output CM error was +25.3 to +32.1 mV and the offset +21.3 to +22.2 mV at the five corners. Magic's extraction carries no sa or sb, so no extracted run showed it.
      - serious

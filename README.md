@@ -101,7 +101,7 @@ Every row of `signoff run signoff/fda.toml` of 2026-12-25, least, typical and gr
 
 The drawn cell has its own configuration, signoff/fda_stage1.toml: Magic's full DRC rules and the kit's KLayout deck find no error, LVS matches, its differential transconductance into stage-2 gates is 3.72 mS at worst (ss_hot, limit 3.0 mS), and both planted faults on it fail LVS. Its run ends in SIGNOFF PASS.
 
-The amplifier's run ends in SIGNOFF PASS. Its planted fault draws the compensation capacitors twice as large, and the refitted model's bandwidth row catches it.
+The amplifier's run ends in SIGNOFF OPEN: every row that fails stands in signoff/pending, and those are the rows of the x2 and x8 gain codes and of the gain control logic, which are not built yet. Only SIGNOFF PASS is signed off, so the amplifier is not yet. Its planted fault draws the compensation capacitors twice as large, and the refitted model's bandwidth row catches it. signoff/pending also holds two items of the project's own: the extraction's missing length-of-diffusion parameters (a 'tool:' row) and the CM shift at full swing with that stress on the schematic.
 
 ## Running it
 
@@ -112,6 +112,6 @@ make sim      # every bench once at the typical corner: figures, and the rows no
 make check    # measurement tests, then signoff run on each configuration and the pending list
 ```
 
-Both first install the Python packages in requirements.txt with pip and run `make build`, which draws fda_stage1 (build/gds/fda_stage1.gds and doc/plots/fda_stage1_layout.png), compiles the Verilog-A model (build/model/fda_core.osdi) and reads the configurations. `make sim` prints each run's figures and every row that is not met at that corner. The decks take the gain code as `.param gain` and stop at any code but 4, so the rows of the x2 and x8 codes print as not measured until the programmable gain is built. `make sim` fails only when signoff cannot run a bench. `make check` is what CI runs, after .ci/run has installed make and patch with apt and requirements.txt with pip. On 8 cores the whole of .ci/run took 2 min 17 s on a clean clone here. The amplifier's signoff run takes about 2 minutes of it, of which the planted fault (the model bench again at five corners on a patched copy) takes about 40 s, and the drawn cell's about 12 s. `make signoff` runs the amplifier's signoff alone, and `make CORNER=ss_hot sim` runs the benches at another corner. After `make signoff`, `make characteristics`, `make model-table` and `make results` write doc/characteristics.rst with this README's results table, doc/model.rst and doc/results.rst. The longer runs, whose results are kept in doc/, are `make crossings` (every bench at the 17 crossings, about 7 minutes), `make compare` (schematic against extraction), `make long-runs` (the model's long-record spectra, HD3 against amplitude and frequency, and HD2 under 30 mismatch refits, about 5 minutes, doc/long_runs.rst; `make model-spectra`, `make model-hd3` and `make model-hd2-mismatch` run one part each), `make pair-noise`, `make hd3-ss-hot` and `make plots`. The targets that plot (`make plots`, `make model-hd3` and `make long-runs`) install Matplotlib with pip first. `make settle-psrr` runs the settle bench at the five corners and the psrr bench over 30 mismatch samples at tt and without mismatch at the five corners, and writes doc/settling.rst and doc/supply_rejection.rst. `make load-range` runs the ac and stb_dm benches with 1 to 5 pF on each output at the five corners and writes doc/load_range.rst. `make output-range` runs the hd3 bench from 0.8 to 2 Vpp at the five corners and writes doc/output_range.rst.
+Both first install the Python packages in requirements.txt with pip and run `make build`, which draws fda_stage1 (build/gds/fda_stage1.gds and doc/plots/fda_stage1_layout.png), compiles the Verilog-A model (build/model/fda_core.osdi) and reads the configurations. `make sim` prints each run's figures and every row that is not met at that corner. The decks take the gain code as `.param gain` and stop at any code but 4, so the rows of the x2 and x8 codes print as not measured until the programmable gain is built. `make sim` fails only when signoff cannot run a bench. `make check` is what CI runs, after .ci/run has installed make and patch with apt and requirements.txt with pip. On 8 cores the whole of .ci/run took CI_TIME on a clean clone here. The amplifier's signoff run took 255 s in the run of the results table, of which the planted fault (the model bench again at five corners on a patched copy) took about 60 s, and the drawn cell's run 16 s. `make signoff` runs the amplifier's signoff alone, and `make CORNER=ss_hot sim` runs the benches at another corner. After `make signoff`, `make characteristics`, `make model-table` and `make results` write doc/characteristics.rst with this README's results table, doc/model.rst and doc/results.rst. The longer runs, whose results are kept in doc/, are `make crossings` (every bench at the 17 crossings, about 7 minutes), `make compare` (schematic against extraction), `make long-runs` (the model's long-record spectra, HD3 against amplitude and frequency, and HD2 under 30 mismatch refits, about 5 minutes, doc/long_runs.rst; `make model-spectra`, `make model-hd3` and `make model-hd2-mismatch` run one part each), `make pair-noise`, `make hd3-ss-hot` and `make plots`. The targets that plot (`make plots`, `make model-hd3` and `make long-runs`) install Matplotlib with pip first. `make settle-psrr` runs the settle bench at the five corners and the psrr bench over 30 mismatch samples at tt and without mismatch at the five corners, and writes doc/settling.rst and doc/supply_rejection.rst. `make load-range` runs the ac and stb_dm benches with 1 to 5 pF on each output at the five corners and writes doc/load_range.rst. `make output-range` runs the hd3 bench from 0.8 to 2 Vpp at the five corners and writes doc/output_range.rst.
 
 The project needs ngspice 45 with the sky130A kit under $PDK_ROOT, OpenVAF for the model, Magic, Netgen and KLayout for the drawn cell, Python 3 with pip, through which the make targets install NumPy, pytest and the klayout module (requirements.txt) and Matplotlib for the plots, and `signoff`, the sign-off command installed on this machine. signoff runs the benches at each corner and mismatch sample, checks the drawn cell, holds every figure to the specification's limits and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
