@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Write doc/load_range.rst from the run of make load-range (build/load_range)."""
 
-import argparse
 import sys
 
 import sweep
@@ -64,20 +63,8 @@ def load_range(config_path, values_path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--config", default=ROOT / "signoff" / "fda.toml")
-    parser.add_argument("--values", default=ROOT / "build" / "load_range" / "spec" / "values.csv")
-    parser.add_argument("--out", default=ROOT / "doc" / "load_range.rst")
-    arguments = parser.parse_args(argv)
-
-    try:
-        lines = load_range(arguments.config, arguments.values)
-    except ValuesError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    with open(arguments.out, "w") as handle:
-        handle.write("\n".join(lines).rstrip("\n") + "\n")
-    return 0
+    return sweep.write_document(load_range, __doc__, ROOT / "build" / "load_range" / "spec" / "values.csv",
+                                ROOT / "doc" / "load_range.rst", argv)
 
 
 if __name__ == "__main__":

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Write doc/output_range.rst from the run of make output-range (build/output_range)."""
 
-import argparse
 import re
 import sys
 from pathlib import Path
@@ -105,20 +104,8 @@ def output_range(config_path, values_path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--config", default=ROOT / "signoff" / "fda.toml")
-    parser.add_argument("--values", default=ROOT / "build" / "output_range" / "spec" / "values.csv")
-    parser.add_argument("--out", default=ROOT / "doc" / "output_range.rst")
-    arguments = parser.parse_args(argv)
-
-    try:
-        lines = output_range(arguments.config, arguments.values)
-    except ValuesError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    with open(arguments.out, "w") as handle:
-        handle.write("\n".join(lines).rstrip("\n") + "\n")
-    return 0
+    return sweep.write_document(output_range, __doc__, ROOT / "build" / "output_range" / "spec" / "values.csv",
+                                ROOT / "doc" / "output_range.rst", argv)
 
 
 if __name__ == "__main__":

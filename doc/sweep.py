@@ -1,7 +1,9 @@
 """Figures of a run swept over one parameter (signoff sim --at), by corner and point, from spec/values.csv."""
 
+import argparse
 import datetime
 import re
+import sys
 from pathlib import Path
 
 import values
@@ -129,3 +131,21 @@ def series(numbers, unit):
 
 def stamp(path):
     return datetime.date.fromtimestamp(Path(path).stat().st_mtime).isoformat()
+
+
+def write_document(document, description, values_path, out_path, argv=None):
+    """Command line of a sweep's generator: document(config, values) gives the lines written to --out."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--config", default=values.ROOT / "signoff" / "fda.toml")
+    parser.add_argument("--values", default=values_path)
+    parser.add_argument("--out", default=out_path)
+    arguments = parser.parse_args(argv)
+
+    try:
+        lines = document(arguments.config, arguments.values)
+    except ValuesError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    with open(arguments.out, "w") as handle:
+        handle.write("\n".join(lines).rstrip("\n") + "\n")
+    return 0
