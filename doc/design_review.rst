@@ -136,4 +136,4 @@ The design plan was reviewed twice by reading it against the requirements, the f
      - On a fresh clone the README's first command, ``make sim``, stopped because the GDS had not been drawn.
      - minor
      - ``make sim`` and ``make check`` build what they need, and the Python packages that the project imports are listed once in requirements.txt and installed by the targets that need them. The decks of the rows at other gain codes stop at any code but 4, and ``make sim`` lists those rows as not measured without failing.
-     - FRESH_CLONE_RUN
+     - Fresh clones of main with an empty HOME: ``make sim`` printed every bench at tt and listed only the x2 and x8 rows as not measured (4 min 49 s), and .ci/run, which calls ``make check``, passed (4 min 38 s) (run).

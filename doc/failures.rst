@@ -88,7 +88,7 @@ Model HD3 20 dB above the transistors'
 The first model put the halves' cubic after the differential poles, as a static bend of the output. At tt it gave -81.6 dBc at 1 MHz and 0.8 Vpp against -101.6 dBc on the transistors. The DC transfer bends because the output stage's conductance, which sets the DC gain, changes with swing. Above the dominant pole the gain is gm1 over the Miller capacitance and no longer depends on that conductance, so the bend fades. Fix: the halves' odd terms and the difference of their even terms bend the leak of the dominant node instead. The model now gives -104.0 dBc at tt and stays 1.3 to 3.5 dB under the transistors at the five corners.
 
 Model CM shift twice the transistors'
-------------------------------------
+-------------------------------------
 
 Fitted over the whole DC sweep to 0.8 V differential, the halves' second-order term was dominated by the steep rise of the CMFB's sensing error near the ends (-15.8 mV of output CM at 0.8 V against -1.0 mV at 0.4 V), and the model's CM shift at 0.8 Vpp came to -1.8 mV against -0.9 mV on the transistors at tt. Fix: the cubics are fitted to 0.5 V differential, which holds the specification's 0.8 Vpp with room. The model's CM shift is now within 0.25 mV of the transistors' at the five corners. The offset of the output CM from vocm had also been taken against the staircase's vocm pin, which sits 3.6 mV under the source behind its 1 kOhm, instead of the block run's. It now comes from the block run, where the fit is made.
 
