@@ -128,7 +128,7 @@ Drawing the tail in 5 um fingers, so that XMTR and XMTR2 could each be a two-fin
 Halves unequal in the extraction
 --------------------------------
 
-The first drawing routed the two halves differently: o1n-tail 115.3 fF against o1p-tail 107.9 fF and inp-o1n 32.9 fF against inn-o1p 29.4 fF, and the differential PSRR at 1 MHz read -61 dB at tt where the schematic gives none. Mirroring the risers was not enough. The output bands still saw 8% more vss on one side, because Magic's sidewall halo (8 um) reached past the substrate rails to the tail row, the load rows gave 5% more cmc and 3% more pbias to the band nearer each gate bus, and the nbias and pbias risers sat inside the halo of the output risers (o1n-nbias 2.10 fF against o1p-nbias 1.24 fF). Fix: met2 over the rails on both sides of the pair row, output bands moved inward on the load rows with vdd guards along both edges and equal lengths in both rows, and 16 um between the tail row and the replica rows. Every pair of coupling capacitances of the two halves is now equal within 0.02%, and the differential PSRR of the extraction without mismatch is -88.8 dB at tt (``make settle-psrr``).
+The first drawing routed the two halves differently: o1n-tail 115.3 fF against o1p-tail 107.9 fF and inp-o1n 32.9 fF against inn-o1p 29.4 fF, and the differential PSRR at 1 MHz read -61 dB at tt where the schematic gives none. Mirroring the risers was not enough. The output bands still saw 8% more vss on one side, because Magic's sidewall halo (8 um) reached past the substrate rails to the tail row, the load rows gave 5% more cmc and 3% more pbias to the band nearer each gate bus, and the nbias and pbias risers sat inside the halo of the output risers (o1n-nbias 2.10 fF against o1p-nbias 1.24 fF). Fix: met2 over the rails on both sides of the pair row, output bands moved inward on the load rows with vdd guards along both edges and equal lengths in both rows, and 16 um between the tail row and the replica rows. Every coupling of one half now lies within 1% of its twin in the other (within 0.02% before the loads were drawn as islands), and the differential PSRR of the extraction without mismatch is -88.8 dB at tt (``make settle-psrr``).
 
 Model CM loop fit short of the relaid cell
 ------------------------------------------
