@@ -2,7 +2,6 @@
 """Differential input capacitance at 100 kHz, with and without the neutralizers."""
 
 import argparse
-import subprocess
 import sys
 from pathlib import Path
 
@@ -66,14 +65,7 @@ def simulate(folder, name, netlist, analysis=f"lin 1 {FREQUENCY:g} {FREQUENCY:g}
     lines += [f".include {ROOT / 'circuits' / cell}.spice" for cell in SCHEMATIC_CELLS]
     lines.append(BENCH.replace("ANALYSIS", analysis).replace("DATA", data.name))
     deck.write_text("\n".join(lines))
-    # the kit's models need ngspice's HSPICE compatibility
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
-    log = folder / f"{name}.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0 or "rror" in text:
-        raise MeasureError(f"ngspice failed on {deck}, see {log}")
+    cli.run_deck(deck)
     return wrdata.read(data, ["vp", "vn", "ip", "in", "a1"], complex_data=True)
 
 

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Output CM error and offset with fda_stage1's length-of-diffusion stress, from its schematic's sa, sb and sd."""
 
-import subprocess
 import sys
 from pathlib import Path
 
@@ -58,14 +57,9 @@ def simulate(folder):
     lines += [f".include {ROOT / 'circuits' / cell}.spice" for cell in SCHEMATIC_CELLS]
     lines.append(BENCH)
     deck.write_text("\n".join(lines))
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
     data = folder / "stress.dat"
     data.unlink(missing_ok=True)
-    log = folder / "stress.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    if result.returncode != 0 or "rror" in log.read_text(errors="replace"):
-        raise MeasureError(f"ngspice failed on {deck}, see {log}")
+    cli.run_deck(deck)
     return wrdata.read(data, ["vout", "vcm", "vref"], complex_data=False)
 
 

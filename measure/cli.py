@@ -1,6 +1,7 @@
 """Shared command-line handling for the measure entry points."""
 
 import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -32,3 +33,15 @@ def environment(name):
 def run_folder():
     """The folder of the current signoff run, where the deck wrote its records."""
     return Path(environment("SIGNOFF_DIR"))
+
+
+def run_deck(deck):
+    """Run a deck in ngspice in its own folder, its output in a .log beside it; any error fails."""
+    deck = Path(deck)
+    # the kit's models need ngspice's HSPICE compatibility
+    (deck.parent / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+    log = deck.with_suffix(".log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle, stderr=subprocess.STDOUT)
+    if result.returncode != 0 or "rror" in log.read_text(errors="replace"):
+        raise MeasureError(f"ngspice failed on {deck}, see {log}")
