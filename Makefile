@@ -49,8 +49,8 @@ check: build test
 	exit $$status
 
 # every bench at one corner: the figures of each run, and every row not met there
-# signoff sim exits 1 when a row is missed or not measured (the x2 and x8 codes until they are
-# built) and 2 when it cannot run a bench; only the second stops the target.
+# signoff sim exits 1 when a row is missed or not measured (the gain_step bench until the gain
+# control logic is built) and 2 when it cannot run a bench; only the second stops the target.
 sim: build
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/fda.toml $$bench --corner $(CORNER) > build/sim.log 2>&1; status=$$?; \
@@ -82,8 +82,8 @@ build-folder:
 	@mkdir -p build
 
 # crossings and schematic against extraction, outside CI
-# signoff sim exits 1 on a row missed or not measured (the x2 and x8 codes until they are built),
-# and the table is written before the target fails.
+# signoff sim exits 1 on a row missed or not measured (the gain_step bench until the gain control
+# logic is built), and the table is written before the target fails.
 .PHONY: crossings compare
 
 crossings: packages | build-folder

@@ -1,9 +1,7 @@
 fda closed-loop ac
+.param gain = 4
 .include $ROOT/benches/fixture.spice
 
-* gain code; x4 alone is built, so the run stops at any other
-.param gain = 4
-.csparam gain_code = {gain}
 Vdd vdd 0 {vdd}
 Iref vdd ibias 20u
 Vocm vocmsrc 0 0.9
@@ -13,10 +11,6 @@ Esn sn cm sp cm -1
 
 .control
 set num_threads=1
-if gain_code <> 4
-  echo "error: gain code x$&gain_code is not built"
-  quit 1
-end
 set wr_singlescale
 set wr_vecnames
 

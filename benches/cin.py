@@ -2,6 +2,7 @@
 """Differential input capacitance at 100 kHz, with and without the neutralizers."""
 
 import argparse
+import os
 import sys
 from pathlib import Path
 
@@ -36,8 +37,9 @@ CLP outp 0 2p
 CLN outn 0 2p
 
 * 0 V meters between the feedback network and the op amp pins
-Xcore ap an outp outn vocm ibias vdd 0 fda_core
-Xfeedback vip vin fp fn outp outn 0 fda_feedback
+Xcore ap an outp outn vocm ibias cc_on vdd 0 fda_core
+Xfeedback vip vin fp fn outp outn tap_on2 tap_on1 tap_on0 vdd 0 fda_feedback
+Xpins tap_on2 tap_on1 tap_on0 cc_on 0 fda_pins gain=GAIN
 Vmeterp fp ap dc 0
 Vmetern fn an dc 0
 
@@ -57,13 +59,26 @@ wrdata DATA vp vn ip in a1
 """
 
 
+def gain_code():
+    """The gain code that the row sets, or 4, the decks' default, where it sets none."""
+    text = os.environ.get("SIGNOFF_GAIN", "4")
+    try:
+        code = float(text)
+    except ValueError:
+        code = None
+    if code not in (2, 4, 8):
+        raise MeasureError(f"SIGNOFF_GAIN is {text}, not a gain code of the stage (2, 4 or 8)")
+    return str(int(code))
+
+
 def simulate(folder, name, netlist, analysis=f"lin 1 {FREQUENCY:g} {FREQUENCY:g}"):
     deck = folder / f"{name}.sp"
     data = folder / f"{name}.dat"
     data.unlink(missing_ok=True)
     lines = [f"fda input capacitance, {name}", f".include {cli.environment('SIGNOFF_HEADER')}", f".include {netlist}"]
     lines += [f".include {ROOT / 'circuits' / cell}.spice" for cell in SCHEMATIC_CELLS]
-    lines.append(BENCH.replace("ANALYSIS", analysis).replace("DATA", data.name))
+    lines.append(f".include {ROOT / 'benches' / 'pins.spice'}")
+    lines.append(BENCH.replace("ANALYSIS", analysis).replace("DATA", data.name).replace("GAIN", gain_code()))
     deck.write_text("\n".join(lines))
     cli.run_deck(deck)
     return wrdata.read(data, ["vp", "vn", "ip", "in", "a1"], complex_data=True)

@@ -1,4 +1,5 @@
 fda common-mode to differential gain at 1 MHz
+.param gain = 4
 .include $ROOT/benches/fixture.spice
 
 Vdd vdd 0 {vdd}

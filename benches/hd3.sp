@@ -1,4 +1,5 @@
 fda HD3 at 1 MHz, 0.8 Vpp differential out
+.param gain = 4
 .include $ROOT/benches/fixture.spice
 .options reltol=1e-5
 * differential output, V peak-to-peak
@@ -9,8 +10,8 @@ Iref vdd ibias 20u
 Vocm vocmsrc 0 0.9
 Vcm cm 0 0.9
 
-* swing/4 peak-to-peak differential at the source, half on each side
-Vsp sp cm dc 0 sin(0 {swing/16} 1meg)
+* swing/gain peak-to-peak differential at the source, half on each side
+Vsp sp cm dc 0 sin(0 {swing/(4*gain)} 1meg)
 Esn sn cm sp cm -1
 
 .control

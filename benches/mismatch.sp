@@ -1,4 +1,6 @@
 fda output offset and output common-mode error under mismatch
+* at x4, the specification's stage
+.param gain = 4
 .include $ROOT/benches/fixture.spice
 
 Vdd vdd 0 {vdd}

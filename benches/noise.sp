@@ -1,4 +1,5 @@
 fda noise referred to the source at 1 MHz
+.param gain = 4
 .include $ROOT/benches/fixture.spice
 
 Vdd vdd 0 {vdd}
@@ -10,12 +11,21 @@ Vcm cm 0 0.9
 Vsp sp cm dc 0 ac 0.5
 Esn sn cm sp cm -1
 
+* one side's feedback string alone, for the resistor floor
+.csparam gain_code = {gain}
+Vstring string 0 0.1
+Xstring string string8 string4 string2 0 0 fda_feedback_string
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 * KLU gives wrong .noise results
 option sparse
+op
+let string_ohm = -0.1/i(vstring)
+let code = gain_code
+wrdata noise_string.dat string_ohm code
 ac lin 21 0.5meg 2meg
 let gain = (v(outp)-v(outn))/(v(sp)-v(sn))
 wrdata noise_gain.dat gain

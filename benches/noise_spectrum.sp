@@ -1,4 +1,6 @@
 fda noise spectrum referred to the source, 1 kHz to 100 MHz
+* at x4, the specification's stage
+.param gain = 4
 .include $ROOT/benches/fixture.spice
 
 Vdd vdd 0 {vdd}

@@ -1,4 +1,5 @@
 fda operating point and saturation margins
+.param gain = 4
 .include $ROOT/benches/fixture.spice
 
 Vdd vdd 0 {vdd}

@@ -1,4 +1,6 @@
 fda recovery from input overdrive
+* at x4, the specification's stage
+.param gain = 4
 .include $ROOT/benches/fixture.spice
 
 Vdd vdd 0 {vdd}

@@ -1,4 +1,6 @@
 fda supply rejection, differential and common mode
+* at x4, the specification's stage
+.param gain = 4
 .include $ROOT/benches/fixture.spice
 
 * the supply alone carries the AC; the 20 uA reference, vocm through its 1 kOhm and the

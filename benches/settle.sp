@@ -1,4 +1,6 @@
 fda settling and slew of 0.8 V and 1.6 V differential output steps
+* at x4, the specification's stage
+.param gain = 4
 .include $ROOT/benches/fixture.spice
 .param step_limit = 0.2n
 .param relative_tolerance = 1e-5

@@ -18,11 +18,11 @@ Rsn sn inn 50
 XMCD cmc cmc vdd vdd sky130_fd_pr__pfet_01v8 w=60 l=0.35 nf=6 ad=8.7 as=8.7 pd=64 ps=64
 Icmc cmc 0 60u
 
-* fda_stage2 on the outputs, its own outputs held at the 0.9 V output common mode
+* fda_stage2 at x4 on the outputs, its own outputs held at the 0.9 V output common mode
 * Every node of it that stage 1 reaches is held, so it adds no AC to the ammeters.
 Voutp outp 0 0.9
 Voutn outn 0 0.9
-Xload o1p o1n outp outn nb vdd 0 fda_stage2
+Xload o1p o1n outp outn nb vdd vdd 0 fda_stage2
 
 * stage-1 outputs held at the level of a stage-2 device carrying its 400 uA
 * The 0 V sources are the ammeters of the short-circuit output current.

@@ -1,10 +1,9 @@
 fda differential loop gain, double injection at the summing nodes
-.include $ROOT/circuits/fda_gain4.spice
+.include $ROOT/circuits/fda_pga.spice
+.include $ROOT/benches/pins.spice
 .param cload = 2p
 
-* gain code; x4 alone is built, so the run stops at any other
 .param gain = 4
-.csparam gain_code = {gain}
 
 Vdd vdd 0 {vdd}
 Iref vdd ibias 20u
@@ -15,10 +14,11 @@ Rsp cm vip 50
 Rsn cm vin 50
 CLP outp 0 {cload}
 CLN outn 0 {cload}
+Xpins tap_on2 tap_on1 tap_on0 cc_on 0 fda_pins gain={gain}
 
 * loop broken between the feedback network (fp, fn) and the op amp pins (ap, an)
-Xcore ap an outp outn vocm ibias vdd 0 fda_core
-Xfeedback vip vin fp fn outp outn 0 fda_feedback
+Xcore ap an outp outn vocm ibias cc_on vdd 0 fda_core
+Xfeedback vip vin fp fn outp outn tap_on2 tap_on1 tap_on0 vdd 0 fda_feedback
 Vprobep fp np dc 0
 Vinjectp np ap dc 0 ac 1
 Iinjectp 0 np dc 0 ac 0
@@ -28,10 +28,6 @@ Iinjectn 0 nn dc 0 ac 0 180
 
 .control
 set num_threads=1
-if gain_code <> 4
-  echo "error: gain code x$&gain_code is not built"
-  quit 1
-end
 set wr_singlescale
 set wr_vecnames
 ac dec 40 1e3 1e10

@@ -24,8 +24,9 @@ BENCH = f"""
 Rsp sp vip 50
 Rsn sn vin 50
 Rvocm vocmsrc vocm 1k
-Xcore inp inn outp outn vocm ibias vdd 0 fda_core
-Xfeedback vip vin inp inn outp outn 0 fda_feedback
+Xcore inp inn outp outn vocm ibias cc_on vdd 0 fda_core
+Xfeedback vip vin inp inn outp outn tap_on2 tap_on1 tap_on0 vdd 0 fda_feedback
+Xpins tap_on2 tap_on1 tap_on0 cc_on 0 fda_pins gain=4
 CLP outp 0 2p
 CLN outn 0 2p
 
@@ -55,6 +56,7 @@ def simulate(folder):
     lines = ["fda with diffusion stress in fda_stage1", f".include {cli.environment('SIGNOFF_HEADER')}",
              f".include {cli.environment('SIGNOFF_NETLIST')}"]
     lines += [f".include {ROOT / 'circuits' / cell}.spice" for cell in SCHEMATIC_CELLS]
+    lines.append(f".include {ROOT / 'benches' / 'pins.spice'}")
     lines.append(BENCH)
     deck.write_text("\n".join(lines))
     data = folder / "stress.dat"

@@ -1,4 +1,5 @@
 fda power-up and 100 kHz sine, transient
+.param gain = 4
 .include $ROOT/benches/fixture.spice
 .param vocm = 0.9
 
@@ -9,8 +10,8 @@ Iref vdd ibias pwl(0 0 1u 20u)
 Vocm vocmsrc 0 pwl(0 0 1u {vocm})
 Vcm cm 0 pwl(0 0 1u 0.9)
 
-* 100 kHz, 0.1 V peak differential at the source for 0.8 Vpp out, from 30 us
-Vsp sp cm dc 0 sin(0 0.05 100k 30u)
+* 100 kHz, 0.4 V peak differential out, from 30 us
+Vsp sp cm dc 0 sin(0 {0.2/gain} 100k 30u)
 Esn sn cm sp cm -1
 
 .control

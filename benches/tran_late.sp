@@ -1,4 +1,6 @@
 fda power-up with vocm and the source common mode arriving late
+* at x4, the specification's stage
+.param gain = 4
 .include $ROOT/benches/fixture.spice
 
 * supply and reference first, vocm and the source common mode 9 us later

@@ -134,3 +134,31 @@ Model CM loop fit short of the relaid cell
 ------------------------------------------
 
 With the first stage relaid, the model bench stopped at ss_cold: the CM loop fitted with two doublets was 10.7% off somewhere up to 100 MHz, over the bench's own 10%, and 8.9% off at ss_hot. The relaid cell's CM loop has up to 1 dB more gain near 30 MHz and up to 7 degrees less lag from 30 to 100 MHz than the first drawing's (ss_cold). No band from 100 to 300 MHz did better with two doublets, while three zeros and six poles fitted it within 0.71%, with a third doublet of about 72 MHz (zero) and 260 MHz (pole). Two probes left the two-doublet fit at 10.8%: the nbias riser stopped at the tail's gates, which took the coupling from the stage-1 outputs to nbias from 1.4 fF to 0.03 fF, and the pair row's end dummies moved off tail. We took the new shape to be the cell's own. Fix: the CM loop is fitted with two doublets and with three, and the closer fit is kept. The model carries a third doublet, whose pole and zero sit together at the high-frequency pair where two fit best. The CM loop now fits within 1.04% at every corner.
+
+Outputs latched at vdd at x8
+----------------------------
+
+The first switched CMFB section sent the current of its pair slices (14/32 of each cmc-side device) to vdd at x8. The ac bench at tt then read a gain of 0.0018 at x8: the operating point had both outputs at 1.78 V and the stage-1 outputs at 0.06 V. With the outputs high, the pairs' sources rose with their gates until the cmc-side devices, whose drains sit on cmc at about 0.8 V, went into triode, while the slices draining to vdd stayed in saturation and took the whole tail current. cmc then lost its pull-down and the stage-1 loads turned off, which held the outputs high.
+
+Fix: the slices drain into a PMOS diode of their own at cmc's current density, so they see cmc's level and leave saturation together with the cmc-side devices. The copy section that is switched out with them sends its current into an NMOS diode, so no device is left idle in triode at x8.
+
+Operating point lost with the kit's well diodes
+-----------------------------------------------
+
+The isolated p-wells of the tap and segment switches were first modelled with the kit's diode_pw2dn and diode_ps2dn instances, sized from the planned wells. With them, stb_cm and stb_dm failed to find an operating point in six of thirty runs (ss_cold at x4, tt, ss_cold and ss_cold_rc_low at x2, ss_cold_rc_low at x8, all node voltages NaN), and most others needed gmin stepping or the transient fallback. Without them every run converged at once. 300 Ohm of well resistance in series did not help. In a DC sweep on its own the diode behaves, but its series resistance scales to a few picoOhm, so a forward step in the operating-point search overflows it.
+
+Fix: each junction is a capacitor whose value comes from the kit's own diode parameters (cj, mj, pb, cjsw, mjsw and php, with the corner's sw_pw_dnw_cj and sw_dnw_sub_cj) at its reverse bias, so it moves with the corner as the diode's capacitance does. The junctions stay reverse-biased by at least 0.8 V in every state, so their DC current is not missed. Every run now converges without stepping.
+
+Output common mode 11 mV above vocm at x8
+-----------------------------------------
+
+With the CMFB section that is switched off at x8 sized by the ratio of widths (37 of the copy's 59 um against 14/32 of the pair devices), the tran bench at tt read a settled CM error of +11.3 mV at x8, against the project's 10 mV, and +12.6 mV at vocm = 0.8 V. At x8 the DC boost of the CMFB is halved, so 1 um of the split moves the output CM by 4.7 mV, and the copy's current is not in proportion to its width, because its Vsd differs from its diode's.
+
+Fix: the split was swept at tt (31, 34, 37, 40 and 43 um) and at the five corners (39 and 40 um). 39 um puts the settled CM error within 5.7 mV at every corner and vocm. The x4 balance is unchanged, because the two parts of the copy still add up to 59 um there.
+
+x2 margin 55 degrees with a third Miller segment
+------------------------------------------------
+
+The plan gave x2 a third Miller segment of 3.07 pF, for 7.67 pF in all, and a Cf near 0.5 pF. stb_dm read 54.9 degrees at ss_cold_rc_low and 56.9 at ff_cold at x2, against 60. At x2 the op amp's 3 pF input capacitance with the 5.6 kOhm of the string makes a pole near 9.5 MHz, which Cf must cancel, and a larger Cf puts its own pole, 1/(2 pi Rback Cf), into the closed-loop gain. A sweep of Cf (0.5 to 0.9 pF) and of the third segment (0 to 3.6 pF) at ss_cold_rc_low, ff_cold and ss_hot showed that every picofarad of the segment cost margin and bandwidth: with 0.69 pF of Cf the margin went from 61.4 degrees with 1.8 pF of segment to 64.8 without, and the ss_hot bandwidth from 9.98 to 10.12 MHz.
+
+Fix: x2 keeps the x4 Miller capacitor (4.6 pF) and takes a Cf of 0.634 pF (17.8 by 17.8 um). stb_dm reads 64.0 degrees at ss_cold_rc_low and the bandwidth 11.0 MHz at ss_hot. The third segment and its control pin were not built, so the stage has one Miller control pin, cc_on, off at x8.

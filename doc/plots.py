@@ -22,8 +22,9 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ss_cold_rc_low"]
 
 
 def signoff_sim(arguments):
-    """signoff sim exits 1 when a row is missed or not measured (the x2 and x8 codes until they are
-    built) and 2 when it cannot run; the first leaves the records, whose reading fails if one is missing."""
+    """signoff sim exits 1 when a row is missed or not measured (the gain_step bench until the gain
+    control logic is built) and 2 when it cannot run; the first leaves the records, whose reading
+    fails if one is missing."""
     result = subprocess.run(["signoff", "sim", *arguments], cwd=ROOT, capture_output=True, text=True)
     if result.returncode > 1:
         raise subprocess.CalledProcessError(result.returncode, result.args, result.stdout, result.stderr)

@@ -1,6 +1,7 @@
 """Output noise density referred back to the source through the closed-loop gain."""
 
 import argparse
+import math
 import sys
 
 import numpy as np
@@ -25,6 +26,30 @@ def source_density(noise_freq, onoise, gain_freq, gain, at=1e6):
     return output / axis.log_interp(gain_freq, magnitude, at, "gain") * 1e9
 
 
+BOLTZMANN = 1.380649e-23
+SOURCE_OHM = 50.0
+
+# taps of the feedback string: units from the source, the source's 50 Ohm included, of 45
+STRING_UNITS = 45
+TAP_UNITS = {2: 15, 4: 9, 8: 5}
+
+
+def resistor_floor(string_ohm, code, kelvin):
+    """Return the feedback string's noise referred to the source, nV/rtHz: 4kT (2 Rin + 2 Rback / G^2).
+
+    string_ohm is one side's string from source pin to output, code the gain code (2, 4 or 8).
+    """
+    if code not in TAP_UNITS:
+        raise MeasureError(f"gain code {code} is not one of {sorted(TAP_UNITS)}")
+    if string_ohm <= 0 or kelvin <= 0:
+        raise MeasureError("string resistance and temperature must be positive")
+    total = string_ohm + SOURCE_OHM
+    rin = total * TAP_UNITS[code] / STRING_UNITS
+    rback = total - rin
+    gain = rback / rin
+    return math.sqrt(4 * BOLTZMANN * kelvin * (2 * rin + 2 * rback / gain**2)) * 1e9
+
+
 def _main(argv):
     parser = argparse.ArgumentParser(prog="python3 -m measure.noise", description=__doc__.splitlines()[0])
     parser.add_argument("--noise-run", required=True, help="wrdata file of the .noise spectrum")
@@ -32,12 +57,18 @@ def _main(argv):
     parser.add_argument("--gain-run", required=True, help="wrdata file of the AC run")
     parser.add_argument("--gain", required=True, help="complex gain vector, output over source")
     parser.add_argument("--at", type=float, default=1e6, help="frequency in Hz")
+    parser.add_argument("--string-run", help="wrdata file with string_ohm and code, for the resistor floor")
     args = parser.parse_args(argv)
 
     noise = wrdata.read(args.noise_run, [args.onoise], complex_data=False)
     response = wrdata.read(args.gain_run, [args.gain], complex_data=True)
     density = source_density(noise.scale, noise[args.onoise], response.scale, response[args.gain], args.at)
-    cli.report({"en_nv": density})
+    figures = {"en_nv": density}
+    if args.string_run:
+        string = wrdata.read(args.string_run, ["string_ohm", "code"], complex_data=False)
+        kelvin = float(cli.environment("SIGNOFF_TEMP")) + 273.15
+        figures["floor_nv"] = resistor_floor(float(string["string_ohm"][0]), int(round(string["code"][0])), kelvin)
+    cli.report(figures)
 
 
 def main(argv=None):

@@ -11,7 +11,9 @@ them one finger at a time. A device whose drain is its source is a neutralizer (
 another signal net) or a dummy (gate on that same net or on a rail), and is left out. So is a device whose Vgs sits more than OFF_MARGIN_V
 below its threshold, which is off by design: 300 mV is about three decades of subthreshold
 current, while the input pair and its replicas run in weak inversion only about 0.1 V below
-threshold and must stay in.
+threshold and must stay in. A closed switch (gate within SWITCH_GATE_V of its rail, vdd for an
+NMOS and 0 for a PMOS, and Vds under SWITCH_VDS_V) runs in triode by design and is left out too:
+no amplifying device here has its gate on a rail.
 """
 
 import argparse
@@ -22,8 +24,11 @@ from typing import NamedTuple
 from measure import MeasureError, cli, finite_number
 
 OFF_MARGIN_V = 0.300
+SWITCH_GATE_V = 0.05
+SWITCH_VDS_V = 0.1
 GROUND = "0"
-RAILS = (GROUND, "vdd")
+SUPPLY = "vdd"
+RAILS = (GROUND, SUPPLY)
 
 
 class Device(NamedTuple):
@@ -56,6 +61,7 @@ class Survey(NamedTuple):
     off: list
     neutralizers: list
     dummies: list
+    switches: list
 
 
 _LINE_NUMBER = re.compile(r"^\s*\d+\s*:\s*")
@@ -153,7 +159,8 @@ def survey(devices, models, shown, voltages):
     if extra:
         raise MeasureError(f"show reports {extra[0]}, which the listing does not hold")
 
-    result = Survey([], [], [], [])
+    supply = _voltage(voltages, SUPPLY, "the supply")
+    result = Survey([], [], [], [], [])
     for name in sorted(devices):
         device = devices[name]
         values = shown[name]
@@ -178,6 +185,8 @@ def survey(devices, models, shown, voltages):
             (result.dummies if dummy else result.neutralizers).append(bias)
         elif bias.off:
             result.off.append(bias)
+        elif abs(gate - (supply if polarity > 0 else 0.0)) < SWITCH_GATE_V and bias.vds < SWITCH_VDS_V:
+            result.switches.append(bias)
         else:
             result.saturated.append(bias)
 
@@ -220,7 +229,8 @@ def _main(argv):
     })
     print(f"least margin: {worst.name}")
     print(f"held in saturation: {len(result.saturated)}, off by design: {len(result.off)}, "
-          f"neutralizers: {len(result.neutralizers)}, dummies: {len(result.dummies)}")
+          f"closed switches: {len(result.switches)}, neutralizers: {len(result.neutralizers)}, "
+          f"dummies: {len(result.dummies)}")
     for bias in result.off:
         print(f"off by design: {bias.name} at Vgs - Vth {(bias.vgs - abs(bias.vth)) * 1e3:.0f} mV")
 

@@ -58,3 +58,20 @@ def test_command_line_missing_vector_fails(tmp_path, capsys):
     status = noise.main(["--noise-run", str(spectrum), "--gain-run", str(spectrum), "--gain", "gain"])
     assert status != 0
     assert "no vector 'onoise_spectrum'" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("code, floor", [(2, 20.3), (4, 14.4), (8, 10.2)])
+def test_resistor_floor_matches_the_string_table_at_27_c(code, floor):
+    assert noise.resistor_floor(24950.0, code, 300.15) == pytest.approx(floor, abs=0.1)
+
+
+def test_resistor_floor_grows_with_temperature_and_resistance():
+    base = noise.resistor_floor(24950.0, 4, 300.15)
+    assert noise.resistor_floor(24950.0, 4, 358.15) > base
+    assert noise.resistor_floor(30000.0, 4, 300.15) > base
+
+
+@pytest.mark.parametrize("code, ohm, kelvin", [(3, 24950.0, 300.0), (4, 0.0, 300.0), (4, 24950.0, -1.0)])
+def test_resistor_floor_refuses_bad_inputs(code, ohm, kelvin):
+    with pytest.raises(MeasureError):
+        noise.resistor_floor(ohm, code, kelvin)

@@ -194,8 +194,48 @@ def test_device_on_one_signal_net_with_its_gate_on_a_rail_is_a_dummy():
         "m.xp": saturation.Device("m.xp", "out", "in", "0", "0"),
     }
     shown = {name: {"model": "nmod", "vth": "0.5", "vdsat": "0.1"} for name in devices}
-    voltages = {"out": 0.7, "in": 0.9, "tail": 0.2, "0": 0.0}
+    voltages = {"out": 0.7, "in": 0.9, "tail": 0.2, "0": 0.0, "vdd": 1.8}
     result = saturation.survey(devices, {"nmod": 1}, shown, voltages)
     assert names(result.neutralizers) == ["xn"]
     assert names(result.dummies) == ["xd"]
     assert names(result.saturated) == ["xp"]
+
+
+def switch_case(gate_n, gate_p, drain_n):
+    devices = {
+        "m.xs": saturation.Device("m.xs", drain_n, "gn", "in", "in"),
+        "m.xq": saturation.Device("m.xq", "a", "gp", "b", "vdd"),
+        "m.xa": saturation.Device("m.xa", "out", "bias", "0", "0"),
+    }
+    models = {"nmod": 1, "pmod": -1}
+    shown = {name: {"model": "nmod", "vth": "0.5", "vdsat": "0.1"} for name in devices}
+    shown["m.xq"]["model"] = "pmod"
+    voltages = {"tap": 0.901, "in": 0.9, "gn": gate_n, "a": 0.8, "b": 0.79, "gp": gate_p,
+                "out": 0.9, "bias": 0.7, "x": 0.4, "vdd": 1.8}
+    return saturation.survey(devices, models, shown, voltages)
+
+
+def test_closed_switches_with_gates_on_their_rails_are_left_out():
+    result = switch_case(1.8, 0.0, "tap")
+    assert names(result.switches) == ["xq", "xs"]
+    assert names(result.saturated) == ["xa"]
+
+
+def test_a_device_in_triode_whose_gate_is_off_the_rail_is_still_held():
+    result = switch_case(1.6, 0.3, "tap")
+    assert names(result.switches) == []
+    assert names(result.saturated) == ["xa", "xq", "xs"]
+    assert saturation.least_margin(result.saturated).name == "m.xs"
+
+
+def test_a_device_with_its_gate_on_the_rail_and_a_large_vds_is_still_held():
+    result = switch_case(1.8, 0.0, "x")
+    assert names(result.switches) == ["xq"]
+    assert "xs" in names(result.saturated)
+
+
+def test_survey_needs_the_supply_voltage():
+    devices = {"m.xa": saturation.Device("m.xa", "out", "bias", "0", "0")}
+    shown = {"m.xa": {"model": "nmod", "vth": "0.5", "vdsat": "0.1"}}
+    with pytest.raises(MeasureError, match="vdd"):
+        saturation.survey(devices, {"nmod": 1}, shown, {"out": 0.9, "bias": 0.7})

@@ -2,6 +2,7 @@ fda_core block runs for the model fit
 .include header.spice
 .include cells.spice
 .include $ROOT/circuits/fda_core.spice
+.include $ROOT/benches/pins.spice
 
 Vdd vdd 0 {vdd}
 Iref vdd ibias 20u
@@ -11,8 +12,9 @@ Vocm vocm 0 0.9
 Vcm cm 0 0.9
 Rsp cm vip 50
 Rsn cm vin 50
-Xcore inp inn outp outn vocm ibias vdd 0 fda_core
-Xfeedback vip vin sump sumn outp outn 0 fda_feedback
+Xcore inp inn outp outn vocm ibias cc_on vdd 0 fda_core
+Xfeedback vip vin sump sumn outp outn tap_on2 tap_on1 tap_on0 vdd 0 fda_feedback
+Xpins tap_on2 tap_on1 tap_on0 cc_on 0 fda_pins gain=4
 CLP outp 0 2p
 CLN outn 0 2p
 

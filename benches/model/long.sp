@@ -2,6 +2,7 @@ fda gain-of-4 stage on the Verilog-A model of fda_core, long sine record
 .include header.spice
 .include cells.spice
 .include model_card.spice
+.include $ROOT/benches/pins.spice
 
 * source sine peak on each side, its frequency, the periods kept after settling and the steps per period
 .param amplitude=0.05
@@ -26,7 +27,8 @@ CLP outp 0 2p
 CLN outn 0 2p
 
 Ncore fp fn outp outn vocm ibias vdd 0 fda_core_fit
-Xfeedback vip vin fp fn outp outn 0 fda_feedback
+Xfeedback vip vin fp fn outp outn tap_on2 tap_on1 tap_on0 vdd 0 fda_feedback
+Xpins tap_on2 tap_on1 tap_on0 cc_on 0 fda_pins gain=4
 
 .control
 set num_threads=1

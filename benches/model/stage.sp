@@ -2,6 +2,7 @@ fda gain-of-4 stage on the Verilog-A model of fda_core
 .include header.spice
 .include cells.spice
 .include model_card.spice
+.include $ROOT/benches/pins.spice
 
 Vdd vdd 0 {vdd}
 Iref vdd ibias 20u
@@ -18,7 +19,8 @@ CLN outn 0 2p
 
 * DM loop broken between the feedback network and the model's pins, as in stb_dm
 Ncore ap an outp outn vocm ibias vdd 0 fda_core_fit
-Xfeedback vip vin fp fn outp outn 0 fda_feedback
+Xfeedback vip vin fp fn outp outn tap_on2 tap_on1 tap_on0 vdd 0 fda_feedback
+Xpins tap_on2 tap_on1 tap_on0 cc_on 0 fda_pins gain=4
 Vprobep fp np dc 0
 Vinjectp np ap dc 0 ac 0
 Iinjectp 0 np dc 0 ac 0

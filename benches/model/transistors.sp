@@ -1,7 +1,8 @@
 fda gain-of-4 stage on transistors: closed-loop AC, and the DC transfer of each half
 .include header.spice
 .include cells.spice
-.include $ROOT/circuits/fda_gain4.spice
+.include $ROOT/circuits/fda_pga.spice
+.include $ROOT/benches/pins.spice
 
 Vdd vdd 0 {vdd}
 Iref vdd ibias 20u
@@ -21,7 +22,8 @@ Vstair stair cm dc 0 pwl(
 Esn sn cm sp cm -1
 Rsp sp vip 50
 Rsn sn vin 50
-Xdut vip vin outp outn vocm ibias vdd 0 fda_gain4
+Xdut vip vin outp outn vocm ibias tap_on2 tap_on1 tap_on0 cc_on vdd 0 fda_pga
+Xpins tap_on2 tap_on1 tap_on0 cc_on 0 fda_pins gain=4
 CLP outp 0 2p
 CLN outn 0 2p
 

@@ -1,47 +1,62 @@
-# fda: gain-of-4 fully differential amplifier on SKY130
+# fda: programmable-gain fully differential amplifier on SKY130
 
-This IP drives the ADC of a wearable ultrasound-patch receiver. It is an inverting, fully differential stage with a gain of 4, built around a two-stage Miller op amp with common-mode feedback. It uses nfet_01v8 and pfet_01v8 only, res_high_po feedback resistors and cap_mim_m3_1 capacitors, and runs from 1.71 to 1.89 V over -20 to 85 C with 2 pF on each output. Source and output common mode sit at 0.9 V.
+This IP drives the ADC of a wearable ultrasound-patch receiver. It is an inverting, fully differential stage with a gain of 2, 4 or 8 (6, 12 or 18 dB), built around a two-stage Miller op amp with common-mode feedback. x4 is the specified stage and the default. It uses nfet_01v8 and pfet_01v8 only, res_high_po feedback strings and cap_mim_m3_1 capacitors, and runs from 1.71 to 1.89 V over -20 to 85 C with 2 pF on each output. Source and output common mode sit at 0.9 V.
 
 The input pair is neutralized. Each input also drives a device of half the pair's width whose source and drain sit on the opposite stage-1 output. Its overlap capacitance sees the antiphase swing and cancels the Miller-multiplied Cgd of the pair (Gray, Hurst, Lewis and Meyer, Analysis and Design of Analog Integrated Circuits, section 12.6.5), which cuts the differential input capacitance at 100 kHz to a fifth.
+
+The gain is set by where the op amp input meets a res_high_po string that runs from each source pin to the opposite output. An NMOS switch in an isolated p-well joins the op amp input to the tap of the chosen code. It carries only the op amp's input current, so its resistance never enters the gain. Each tap has its own feedforward capacitor, switched with it. At x8 a 2.04 pF segment of each Miller capacitor and a section of the CMFB's high-frequency transconductance are switched off, so the DM and CM loops keep their x4 crossovers.
 
 ## Block diagram
 
 ```
-               +------------ R2 20k || Cf 0.34p ---------------+
-               |                                               |
-vip -- R1 ---- +--> inn  +------------+  o1p  +------------+   |
-      4.95k              | fda_stage1 |------>| fda_stage2 |---+---> outp
-vin -- R1 ---- +--> inp  | pair, neut.|------>| CS, Rz, Cc |---+---> outn
-               |         | tail repl. |  o1n  +------------+   |
-               |         +------------+                        |
-               |      nbias^ ^pbias ^cmc                       |
-               |           | |      |   +----------+           |
-               |           | |      +---| fda_cmfb |<----------+ (outp, outn)
-               |  +----------+          | 2 pairs  |<--- vocm
-  ibias ------>|  | fda_bias |--- nb -->+----------+
-  (20 uA)      |  +----------+                                 |
-               +------------ R2 20k || Cf 0.34p ---------------+
-                          (outn back to inp)
+                +------ string 16.67k + 3.33k + 2.22k + 2.73k ----------+  (outp back to vip)
+                |         |x2 tap      |x4 tap      |x8 tap             |
+                |         Cf2, sw      Cf4, sw      Cf8, sw             |
+                |         +------------+------------+--> inn            |
+vip (50 Ohm) ---+                                                       |
+                                 +------------+  o1p  +-------------+   |
+                          inn -->| fda_stage1 |------>| fda_stage2  |---+---> outp
+                          inp -->| pair, neut.|------>| CS, Rz, Cc  |---+---> outn
+                                 | tail repl. |  o1n  | 2.56 pF +   |   |
+                                 +------------+       | 2.04 pF sw  |   |
+                              nbias^ ^pbias ^cmc      +-------------+   |
+                                   | |      |   +----------+            |
+                                   | |      +---| fda_cmfb |<-----------+ (outp, outn)
+                          +----------+          | 2 pairs, |<--- vocm
+          ibias (20 uA) ->| fda_bias |--- nb -->| x8 sect. |
+                          +----------+          +----------+
+          tap_on[2:0] -> fda_feedback (x8, x4, x2 taps)     cc_on -> fda_stage2, fda_cmfb
+          vin's string mirrors vip's, from vin back to outn, its taps onto inp
 ```
 
 | Cell | File | Contents |
 |---|---|---|
-| fda_gain4 | circuits/fda_gain4.spice | fda_core and fda_feedback |
+| fda_pga | circuits/fda_pga.spice | fda_core and fda_feedback; the stage was fda_gain4 before the gain became programmable, and is renamed |
 | fda_core | circuits/fda_core.spice | the four op amp blocks, and the estimated wire loads outside the drawn cell (circuits/fda_core_wires.spice) |
 | fda_bias | circuits/fda_bias.spice | reference from the 20 uA pin, cascoded PMOS reference and copies, tail reference current, fixed-share diode |
 | fda_stage1 | circuits/fda_stage1.spice, layout/fda_stage1.py | NMOS pair, two neutralizers, tail with its input-tracking replicas, fixed and CMFB PMOS loads; drawn |
-| fda_stage2 | circuits/fda_stage2.spice | PMOS common source, NMOS sinks, Rz and Cc per side |
-| fda_cmfb | circuits/fda_cmfb.spice | level shifters on outp, outn and vocm, two degenerated NMOS pairs, boosted PMOS diode onto cmc |
-| fda_feedback | circuits/fda_feedback.spice | res_high_po R1 = 4.95 kOhm and R2 = 20 kOhm, MIM Cf across each R2 |
-| fda_core model | model/fda_core.va | Verilog-A macromodel of fda_core, fitted per corner by the model bench (benches/model.py) |
+| fda_stage2 | circuits/fda_stage2.spice | PMOS common source, NMOS sinks, per side a fixed 2.56 pF Miller capacitor and a 2.04 pF segment switched off at x8, each with its own Rz |
+| fda_cmfb | circuits/fda_cmfb.spice | level shifters on outp, outn and vocm, two degenerated NMOS pairs, boosted PMOS diode onto cmc, a section switched off at x8 |
+| fda_feedback | circuits/fda_feedback.spice | a res_high_po string of 45 equal legs a side, Kelvin tap switches in isolated p-wells, a switched MIM Cf a tap, gate buffers |
+| fda_core model | model/fda_core.va | Verilog-A macromodel of fda_core at x4, fitted per corner by the model bench (benches/model.py) |
 
 | Pin | Direction | Use |
 |---|---|---|
 | vip, vin | in | differential input, 0.9 V common mode, through the source's 50 Ohm |
-| outp, outn | out | differential output, vout = -4 vin, 2 pF each |
+| outp, outn | out | differential output, vout = -G vin, 2 pF each |
 | vocm | in | output common-mode reference from the ADC, 0.8 to 1.0 V; the pin sources (vdd - vocm)/250 kOhm |
 | ibias | in | 20 uA reference current into the pin |
+| tap_on[2:0] | in | tap switches of x8, x4 and x2, one high at a time (two during a change) |
+| cc_on | in | high at x2 and x4: the 2.04 pF Miller segments and the CMFB section on |
 | vdd, vss | supply | 1.71 to 1.89 V |
+
+| Gain | tap_on[2:0] | cc_on | Input resistance with the 50 Ohm source | Cc a side |
+|---|---|---|---|---|
+| x2 | 001 | 1 | 8.33 kOhm | 4.6 pF |
+| x4 | 010 | 1 | 5.00 kOhm | 4.6 pF |
+| x8 | 100 | 0 | 2.78 kOhm | 2.56 pF |
+
+The control pins take CMOS levels from the gain control logic (not built yet); the benches drive them from a gain code (`.param gain = 2`, 4 or 8) through benches/pins.spice.
 
 The design is explained in doc/datasheet.rst.
 
