@@ -177,7 +177,7 @@ def replace_once(text, pattern, new, what):
 
 def deck_text(sources, parameters):
     """benches/model/long.sp on one fit's header, cells and card, with the given .param values."""
-    text = DECK.read_text()
+    text = DECK.read_text().replace("$ROOT", str(ROOT))
     for name in ("header.spice", "cells.spice", "model_card.spice"):
         path = sources / name
         if not path.is_file():

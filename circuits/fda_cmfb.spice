@@ -23,16 +23,16 @@ XRBR vocm gr vss sky130_fd_pr__res_high_po w=1 l=154
 * sensed swing, so the CM loop gain no longer collapses at the output peaks.
 * The tails copy nbias, the stage-1 tail reference taken at a similar Vds, so
 * the CMFB current tracks the pair current it has to balance.
-XMA1 cmc gp sa1 vss sky130_fd_pr__nfet_01v8 w=18 l=0.5 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
-XMA1S da gp sa1 vss sky130_fd_pr__nfet_01v8 w=14 l=0.5 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XMA1 cmc gp sa1 vss sky130_fd_pr__nfet_01v8 w=22 l=0.5 nf=1 ad=6.38 as=6.38 pd=44.58 ps=44.58
+XMA1S da gp sa1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMA2 cmr gr sa2 vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XRDA sa1 sa2 vss sky130_fd_pr__res_high_po w=1 l=9.7
 XMTA1 sa1 nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XMTA2 sa2 nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * pair on outn
-XMB1 cmc gn sb1 vss sky130_fd_pr__nfet_01v8 w=18 l=0.5 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
-XMB1S db gn sb1 vss sky130_fd_pr__nfet_01v8 w=14 l=0.5 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XMB1 cmc gn sb1 vss sky130_fd_pr__nfet_01v8 w=22 l=0.5 nf=1 ad=6.38 as=6.38 pd=44.58 ps=44.58
+XMB1S db gn sb1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XMB2 cmr gr sb2 vss sky130_fd_pr__nfet_01v8 w=32 l=0.5 nf=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XRDB sb1 sb2 vss sky130_fd_pr__res_high_po w=1 l=9.7
 XMTB1 sb1 nbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -54,29 +54,31 @@ XMCR cmr cmr vdd vdd sky130_fd_pr__pfet_01v8 w=84 l=0.35 nf=8 ad=12.18 as=12.18 
 XMCD cmc cmc vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.35 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
 XRFM cmr cmf vss sky130_fd_pr__res_high_po w=1 l=308
 XCFM cmf vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-XMCM cmc cmf vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.35 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XMCMS dm cmf vdd vdd sky130_fd_pr__pfet_01v8 w=39 l=0.35 nf=1 ad=11.31 as=11.31 pd=78.58 ps=78.58
+XMCM cmc cmf vdd vdd sky130_fd_pr__pfet_01v8 w=31 l=0.35 nf=1 ad=8.99 as=8.99 pd=62.58 ps=62.58
+XMCMS dm cmf vdd vdd sky130_fd_pr__pfet_01v8 w=27 l=0.35 nf=1 ad=7.83 as=7.83 pd=54.58 ps=54.58
 
 * section off at x8
 * At x8 Cc is 2.56 pF against 4.6, which would lift the CM crossover by 1.8.
-* 14/32 of each cmc-side pair device then sends its current into a PMOS diode of
+* 10/32 of each cmc-side pair device then sends its current into a PMOS diode of
 * its own instead of cmc, so the high-frequency transconductance into cmc falls
-* by 1.8, and 39 of the copy's 59 um send the same current into an NMOS diode.
-* The diode on cmc keeps its current, so cmc holds its level, and the DC boost
-* falls from 5.7 to 2.7. With half the boost, 1 um of this split moves the x8
-* output CM by 4.7 mV: 37 um, the ratio of widths, left it 11 mV high at tt, and
-* 39 um centres it over the corners. The PMOS diode runs at cmc's current
-* density, so the pair sections see cmc's level: a spill to vdd kept them in
-* saturation while the cmc-side devices went into triode at a high output CM,
-* and latched the outputs at vdd.
+* to 0.69 and the crossover rises by 1.2 only, and 27 um of the copy send about
+* the same current into an NMOS diode. The diode on cmc keeps its current, so
+* cmc holds its level, and the DC loop gain falls to 0.62 of its x4 value. A
+* section of 14/32 held the crossover exactly, but left 0.46 of the DC loop gain,
+* and with fda_stage1's diffusion stress the x8 output CM then sat 13 mV high at
+* ss_hot. The part of the copy that stays (31 um) centres the output CM at x8,
+* and the whole (58 um, switches and all) at x2 and x4, each over the corners.
+* The PMOS diode runs at cmc's current density, so the pair sections see cmc's
+* level: a spill to vdd kept them in saturation while the cmc-side devices went
+* into triode at a high output CM, and latched the outputs at vdd.
 XSA da en cmc vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=11.6 ps=11.6
 XTA da enb spill vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=11.6 ps=11.6
 XSB db en cmc vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=11.6 ps=11.6
 XTB db enb spill vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=11.6 ps=11.6
-XMSP spill spill vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.35 nf=1 ad=10.44 as=10.44 pd=72.58 ps=72.58
+XMSP spill spill vdd vdd sky130_fd_pr__pfet_01v8 w=26 l=0.35 nf=1 ad=7.54 as=7.54 pd=52.58 ps=52.58
 XSM dm en cmc vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=23.2 ps=23.2
 XTM dm enb sink vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=23.2 ps=23.2
-XMSN sink sink vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 nf=2 ad=2.61 as=2.61 pd=20.6 ps=20.6
+XMSN sink sink vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 nf=2 ad=2.03 as=2.03 pd=16.6 ps=16.6
 
 * gate buffer
 XN1 enb cc_on vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58

@@ -19,7 +19,7 @@ XMS2N outn nb vss vss sky130_fd_pr__nfet_01v8 w=200 l=1 nf=20 ad=29 as=29 pd=210
 * Each side is a fixed 2.56 pF and a 2.04 pF segment that is off at x8, so Cc
 * is 4.6 pF at x2 and x4 and 2.56 pF at x8, and the DM crossover, beta gm1 / Cc,
 * stays near its x4 value at x8. At x2 a third segment of up to 3.07 pF only
-* cost margin and bandwidth (see the datasheet), so x2 keeps the x4 capacitor.
+* cost margin and bandwidth (doc/failures.rst), so x2 keeps the x4 capacitor.
 * Each part has its own nulling resistor, sized so that (Rz + Ron) C is 2.7 ns,
 * the first cut's 590 Ohm times 4.6 pF. The resistor heads count: 160 Ohm at
 * w = 2 plus about 162 Ohm per um of body at tt.

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Write the electrical characteristics, doc/characteristics.rst and the README's results table, from the last `signoff run signoff/fda.toml`."""
+"""Write the electrical characteristics, doc/characteristics.rst, the README's results table and doc/gain_codes.rst, from the last `signoff run signoff/fda.toml`."""
 
 import datetime
 import re
@@ -32,6 +32,13 @@ def source(limit):
     return "extraction"
 
 
+def typical_place(where):
+    """tt at the row's own gain code, and at vocm = 0.9 V where the row sweeps vocm."""
+    corner, *conditions = where.split()
+    conditions = [condition for condition in conditions if not condition.startswith("gain=")]
+    return corner == "tt" and conditions in ([], ["vocm=0.9"])
+
+
 def spread(limit, figures):
     """Least, typical and greatest of a row, and the words for its typical value."""
     numbers = [figure.value for figure in figures]
@@ -39,7 +46,7 @@ def spread(limit, figures):
         return min(numbers), statistics.fmean(numbers), max(numbers), "mean, with mean -+ 3 sigma as min and max"
     if limit.samples:
         return min(numbers), statistics.median(numbers), max(numbers), f"median of {len(numbers)} samples"
-    typical = [figure.value for figure in figures if figure.where == "tt" or figure.where == "tt vocm=0.9"]
+    typical = [figure.value for figure in figures if typical_place(figure.where)]
     if len(typical) != 1:
         raise values.ValuesError(f"row {limit.name} has no single figure at tt")
     return min(numbers), typical[0], max(numbers), "tt"
@@ -109,12 +116,16 @@ def markdown(rows):
 
 
 def main():
+    import gain_codes
+
     try:
         rows = characteristics()
+        codes = gain_codes.gain_table()
     except values.ValuesError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     (ROOT / "doc" / "characteristics.rst").write_text(rst(rows))
+    (ROOT / "doc" / "gain_codes.rst").write_text(gain_codes.rst(codes))
     text = README.read_text()
     pattern = re.compile(re.escape(BEGIN) + ".*?" + re.escape(END), re.S)
     if len(pattern.findall(text)) != 1:

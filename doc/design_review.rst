@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design plan was reviewed twice by reading it against the requirements, the first cut once more by running its benches, and the signed-off design with its drawn first stage again by running its benches (rows 19 to 25). Each row is one finding, with what the design does about it and the run that covers it, or why that run has not happened yet. Figures name their bench and corner and come from ``signoff run signoff/fda.toml`` with fda_stage1 extracted, unless the row says otherwise. Crossings are the 17 corners of doc/crossings.rst (``make crossings``), also with fda_stage1 extracted.
+The design plan was reviewed twice by reading it against the requirements, the first cut once more by running its benches, the signed-off design with its drawn first stage again by running its benches (rows 19 to 25), and the plan of the programmable gain by reading it with hand estimates and small numerical models started from the built x4 figures (rows 26 to 33). Each row is one finding, with what the design does about it and the run that covers it, or why that run has not happened yet. Figures name their bench and corner and come from ``signoff run signoff/fda.toml`` with fda_stage1 extracted, unless the row says otherwise. Crossings are the 17 corners of doc/crossings.rst (``make crossings``), also with fda_stage1 extracted.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +137,43 @@ The design plan was reviewed twice by reading it against the requirements, the f
      - minor
      - ``make sim`` and ``make check`` build what they need, and the Python packages that the project imports are listed once in requirements.txt and installed by the targets that need them. The decks of the rows at other gain codes stop at any code but 4, and ``make sim`` lists those rows as not measured without failing.
      - Fresh clones of main with an empty HOME: ``make sim`` printed every bench at tt and listed only the x2 and x8 rows as not measured (4 min 49 s), and .ci/run, which calls ``make check``, passed (4 min 38 s) (run).
+   * - 26
+     - The CM loop runs through the Miller capacitors. At x8, with 2.56 pF instead of 4.6, its crossover would rise by 1.8, from 23 to about 37 MHz at ss_cold_rc_low, with 45 to 50 degrees of margin against 55.
+     - serious
+     - A section of the CMFB's high-frequency transconductance goes off with the 2.04 pF segment: 10/32 of each cmc-side pair device drains into a diode of its own, and the matching part of the copy of cmr into another, so cmc keeps its level. The crossover then rises by 1.2 instead of 1.8. A section of 14/32 held it exactly but halved the DC gain, and with the first stage's diffusion stress the x8 output CM sat 13 mV high (doc/failures.rst, which also has the latch that a spill to vdd made).
+     - cm_phase_margin_x8 at every corner, 65.5 degrees at ss_cold_rc_low, crossover 22.2 MHz (stb_cm, run); at x4 60.5 degrees there.
+   * - 27
+     - With the cancellation rule Cf Rback = Cin Rin, Cf puts a closed-loop pole at 1/(2 pi Rin Cin), 11 MHz at ss_hot for x2, where the bandwidth falls to about 9 MHz. One shared 0.34 pF leaves x2 near 55 degrees at ss_cold_rc_low.
+     - serious
+     - Cf and Cc at x2 were sized together from stb_dm and ac runs at ss_cold_rc_low, ff_cold and ss_hot (doc/failures.rst). A third Miller segment only cost margin and bandwidth, so x2 keeps the x4 Cc of 4.6 pF and its own Cf of 0.634 pF.
+     - dm_phase_margin_x2, 63.9 degrees at ss_cold_rc_low (stb_dm, run); bandwidth_x2, 11.07 MHz at ss_hot (ac, run).
+   * - 28
+     - With a binary code, a change from x4 (01) to x8 (10) whose bit 0 falls 120 ns before bit 1 rises passes through x2 (00), and x8 is reached after 1.4 us.
+     - serious
+     - The code is to be Gray-mapped (00 x2, 01 x4, 11 x8, 10 refused) in the gain control logic, which is the next part built. The analog stage takes one control pin a tap and one for the Miller segment, so it never sees the code.
+     - Not run yet: the logic's self-checking testbench with skewed pins (logic_bench) comes with the logic, and stands in signoff/pending.
+   * - 29
+     - Planted circuit faults in fda_stage2's schematic stop acting once fda_stage2 is drawn, and the doubled-Cc patch stopped applying once Cc was split.
+     - serious
+     - The doubled-Cc fault is rewritten for the segments (both parts of each side doubled). A second circuit fault swaps the x4 and x8 tap buffers in fda_feedback, which stays a schematic. The doubled-Cc fault moves into the layout script when fda_stage2 is drawn.
+     - [[fault]] cc_doubled (fails model_bandwidth) and tap_buffers_swapped (fails gain_x8) in signoff/fda.toml; signoff run's faults check finds both rows failed (run).
+   * - 30
+     - The logic's rows are printed by the project's own benches, while signoff's kind block has its own bench, gate-level, timing and crossing checks.
+     - serious
+     - Not adopted: the logic gets no configuration of kind block. Its testbench is to cover the synchroniser with skewed and glitching pins itself, and the flow script to print OpenSTA's and the router's own figures.
+     - Not run yet: logic_bench, logic_setup_slack, logic_hold_slack and logic_route come with the logic and stand in signoff/pending.
+   * - 31
+     - An off Miller segment's switch-side plate floats and follows the output, and switching it on dumps up to 1.5 pC onto the stage-1 output.
+     - minor
+     - A weak NMOS (0.42/4 um) across each segment switch, on while the segment is off, holds the plate at the stage-1 output level. An off Cf's plate is the same kind of node, and a falling output forward-biased its junction into the op amp input, so an off PMOS leaks those plates up to vdd instead (doc/failures.rst).
+     - settling_001, 145.2 ns at ss_hot (settle, run); dm_phase_margin_x8 with the keepers in, 63.5 degrees at ss_cold_rc_low (stb_dm, run). The charge at a code change is for the gain_step bench, which comes with the logic.
+   * - 32
+     - 40/0.15 tap switches give 252 to 285 Ohm at ss and fs, -20 C, against a 270 Ohm budget that also left out the switches' own 0.3 pF.
+     - minor
+     - Budget 240 Ohm: 50/0.15 in an isolated p-well with the body on the op amp side. The p-well and deep n-well junctions are capacitors from the kit's diode parameters, because the kit's diode instances sent the operating-point search to NaN (doc/failures.rst).
+     - dm_phase_margin_x8, 63.5 degrees at ss_cold_rc_low, and dm_phase_margin at x4, 61.1 degrees there, against 63.9 before the switches (stb_dm, run).
+   * - 33
+     - "Cc scales with 1 + G" was a slip in the plan, and the output wire loads stand for routing outside stage 2 and must stay when it is drawn.
+     - minor
+     - The plan was corrected. The wire loads on the outputs stay in fda_core_wires.
+     - None needed.

@@ -152,9 +152,11 @@ Fix: each junction is a capacitor whose value comes from the kit's own diode par
 Output common mode 11 mV above vocm at x8
 -----------------------------------------
 
-With the CMFB section that is switched off at x8 sized by the ratio of widths (37 of the copy's 59 um against 14/32 of the pair devices), the tran bench at tt read a settled CM error of +11.3 mV at x8, against the project's 10 mV, and +12.6 mV at vocm = 0.8 V. At x8 the DC boost of the CMFB is halved, so 1 um of the split moves the output CM by 4.7 mV, and the copy's current is not in proportion to its width, because its Vsd differs from its diode's.
+With the CMFB section that is switched off at x8 sized by the ratio of widths (14/32 of the pair devices, and 37 of the copy's 59 um), the tran bench at tt read a settled CM error of +11.3 mV at x8, against the project's 10 mV, and +12.6 mV at vocm = 0.8 V. At x8 that section left 0.46 of the CM loop's DC gain, so 1 um of the copy moved the output CM by 4.7 mV, and the copy's current is not in proportion to its width, because its Vsd differs from its diode's.
 
-Fix: the split was swept at tt (31, 34, 37, 40 and 43 um) and at the five corners (39 and 40 um). 39 um puts the settled CM error within 5.7 mV at every corner and vocm. The x4 balance is unchanged, because the two parts of the copy still add up to 59 um there.
+A sweep of the split (31, 34, 37, 40 and 43 um switched at tt, 39 and 40 um at the five corners) put the x8 error within 5.7 mV with 20 um of copy left on, and a sweep at x4 (37, 38, 40 and 41 um switched) centred x4 with 58 um in all. But in the schematic run of ``make compare``, where fda_stage1 carries the length-of-diffusion stress of its drawn rows, x8 then read 13.3 mV at ss_hot and vocm = 0.8 V. The stress moves the output CM at x4 too (stress_cm_error, 5.5 mV at ss_hot), and half the DC gain doubled it.
+
+Fix: the section is 10/32 of the pair devices, which leaves 0.62 of the DC gain at x8 and lets the CM crossover rise by 1.2 instead of holding it (stb_cm reads 63.6 degrees at ss_cold_rc_low at x8, against 59.4 at x4). 31 um of copy stay on and 27 um are switched, found by the same kind of sweep (30 and 31 um at the five corners). The extracted x8 error is within 3.3 mV at every corner and vocm, the stressed schematic reads 9.2 mV at ss_hot and vocm = 0.8 V, and x4 is as before.
 
 x2 margin 55 degrees with a third Miller segment
 ------------------------------------------------

@@ -53,13 +53,20 @@ def crossing(freq, curve, level):
 
 
 def closed_loop():
+    """Every gain code at the five corners; signoff sim runs ac at the codes that its rows set."""
     figure, axes = plt.subplots(figsize=(6, 3.6))
+    colours = {2: "tab:green", 4: "tab:blue", 8: "tab:red"}
     for corner in CORNERS:
-        record = wrdata.read(simulate("ac", corner) / "ac.dat", ["gain"], complex_data=True)
-        axes.semilogx(record.scale, 20 * np.log10(np.abs(record["gain"])), label=corner)
-    axes.axhline(20 * np.log10(4 / np.sqrt(2)), color="grey", linestyle=":", linewidth=1)
-    axes.set(xlabel="frequency (Hz)", ylabel="gain (dB)", title="Closed-loop gain, 2 pF per output",
-             xlim=(1e4, 1e9), ylim=(-30, 20))
+        folder = simulate("ac", corner)
+        for code, colour in colours.items():
+            run = folder if code == 4 else folder.with_name(f"{corner}_gain_{code}")
+            record = wrdata.read(run / "ac.dat", ["gain"], complex_data=True)
+            axes.semilogx(record.scale, 20 * np.log10(np.abs(record["gain"])), color=colour, linewidth=1,
+                          label=f"x{code}" if corner == CORNERS[0] else None)
+    for code, colour in colours.items():
+        axes.axhline(20 * np.log10(code / np.sqrt(2)), color=colour, linestyle=":", linewidth=1)
+    axes.set(xlabel="frequency (Hz)", ylabel="gain (dB)", title="Closed-loop gain at each code, five corners, 2 pF",
+             xlim=(1e4, 1e9), ylim=(-30, 25))
     axes.grid(True, which="both", alpha=0.3)
     axes.legend()
     figure.tight_layout()

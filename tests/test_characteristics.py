@@ -90,3 +90,18 @@ def test_missing_pending_list_fails(tmp_path):
 
 def test_source_names_the_stress_bench():
     assert characteristics.source(limit("stress_offset", figure="stress.offset_mv")).startswith("schematic")
+
+
+def test_row_at_a_gain_code_takes_tt_at_that_code():
+    row = figures(("ss_hot gain=2", 11.1), ("tt gain=2", 15.2), ("ff_cold gain=2", 20.9))
+    assert characteristics.spread(limit("bandwidth_x2"), row) == (11.1, 15.2, 20.9, "tt")
+
+
+def test_row_at_a_gain_code_and_several_vocm_takes_the_middle_at_tt():
+    row = figures(("tt gain=8 vocm=0.8", 1.2), ("tt gain=8 vocm=0.9", 0.5), ("ss_hot gain=8 vocm=1.0", 5.7))
+    assert characteristics.spread(limit("settled_cm_error_x8"), row) == (0.5, 0.5, 5.7, "tt")
+
+
+def test_row_at_a_gain_code_with_no_tt_figure_is_refused():
+    with pytest.raises(values.ValuesError):
+        characteristics.spread(limit("bandwidth_x8"), figures(("tt vocm=0.8", 1.0), ("ss_hot gain=8", 16.3)))
