@@ -135,13 +135,13 @@ The design plan was reviewed twice by reading it against the requirements, the f
    * - 25
      - On a fresh clone the README's first command, ``make sim``, stopped because the GDS had not been drawn.
      - minor
-     - ``make sim`` and ``make check`` build what they need, and the Python packages that the project imports are listed once in requirements.txt and installed by the targets that need them. The decks of the rows at other gain codes stop at any code but 4, and ``make sim`` lists those rows as not measured without failing.
+     - ``make sim`` and ``make check`` build what they need, and the Python packages that the project imports are listed once in requirements.txt and installed by the targets that need them. ``make sim`` runs the benches that are built and fails only when signoff cannot run one.
      - Fresh clones of main with an empty HOME: ``make sim`` printed every bench at tt and listed only the x2 and x8 rows as not measured (4 min 49 s), and .ci/run, which calls ``make check``, passed (4 min 38 s) (run).
    * - 26
      - The CM loop runs through the Miller capacitors. At x8, with 2.56 pF instead of 4.6, its crossover would rise by 1.8, from 23 to about 37 MHz at ss_cold_rc_low, with 45 to 50 degrees of margin against 55.
      - serious
      - A section of the CMFB's high-frequency transconductance goes off with the 2.04 pF segment: 10/32 of each cmc-side pair device drains into a diode of its own, and the matching part of the copy of cmr into another, so cmc keeps its level. The crossover then rises by 1.2 instead of 1.8. A section of 14/32 held it exactly but halved the DC gain, and with the first stage's diffusion stress the x8 output CM sat 13 mV high (doc/failures.rst, which also has the latch that a spill to vdd made).
-     - cm_phase_margin_x8 at every corner, 65.5 degrees at ss_cold_rc_low, crossover 22.2 MHz (stb_cm, run); at x4 60.5 degrees there.
+     - cm_phase_margin_x8 at every corner, 63.5 degrees at ss_cold_rc_low (stb_cm, run), against 59.4 at x4 there; settled_cm_error_x8, within 3.3 mV at every corner and vocm (tran, run), and 6.0 mV at the worst crossing, where the x8 CM margin is 59.8 degrees at the least (``make crossings``, run).
    * - 27
      - With the cancellation rule Cf Rback = Cin Rin, Cf puts a closed-loop pole at 1/(2 pi Rin Cin), 11 MHz at ss_hot for x2, where the bandwidth falls to about 9 MHz. One shared 0.34 pF leaves x2 near 55 degrees at ss_cold_rc_low.
      - serious
@@ -156,7 +156,7 @@ The design plan was reviewed twice by reading it against the requirements, the f
      - Planted circuit faults in fda_stage2's schematic stop acting once fda_stage2 is drawn, and the doubled-Cc patch stopped applying once Cc was split.
      - serious
      - The doubled-Cc fault is rewritten for the segments (both parts of each side doubled). A second circuit fault swaps the x4 and x8 tap buffers in fda_feedback, which stays a schematic. The doubled-Cc fault moves into the layout script when fda_stage2 is drawn.
-     - [[fault]] cc_doubled (fails model_bandwidth) and tap_buffers_swapped (fails gain_x8) in signoff/fda.toml; signoff run's faults check finds both rows failed (run).
+     - [[fault]] cc_doubled (fails model_bandwidth) and tap_buffers_swapped (fails gain_x8) in signoff/fda.toml; signoff run's faults check finds both rows failed (run). With the faults in, the refitted model gives 8.3 MHz at ss_hot and the x8 code a gain of 3.98.
    * - 30
      - The logic's rows are printed by the project's own benches, while signoff's kind block has its own bench, gate-level, timing and crossing checks.
      - serious

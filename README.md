@@ -74,7 +74,7 @@ Every row of `signoff run signoff/fda.toml` of 2026-12-25, least, typical and gr
 | gain | 3.969 | 3.979 | 3.985 | V/V | 3.92 to 4.08 | extraction |
 | bandwidth | 12.91 | 17.3 | 23 | MHz | >= 10 | extraction |
 | dm_phase_margin | 61.13 | 68.28 | 74.88 | deg | >= 60 | extraction |
-| cm_phase_margin | 59.41 | 65.68 | 71.3 | deg | >= 55 | extraction |
+| cm_phase_margin | 59.41 | 65.68 | 71.31 | deg | >= 55 | extraction |
 | startup | 1.058 | 1.152 | 1.368 | us | <= 20 | extraction |
 | hd3 | -103.3 | -100.4 | -95.66 | dBc | <= -50 | extraction |
 | hd3_stretch | -103.3 | -100.4 | -95.66 | dBc | <= -60 (stretch) | extraction |
@@ -82,43 +82,43 @@ Every row of `signoff run signoff/fda.toml` of 2026-12-25, least, typical and gr
 | cm_to_dm | -70.23 | -53.28 (median of 30 samples) | -45.1 | dB | <= -30 | extraction |
 | cin_ratio | 0.2054 | 0.2054 | 0.2054 |  | <= 0.5 | extraction |
 | power | 2.611 | 2.611 | 2.611 | mW | <= 3 | extraction |
-| model_agreement | 0.1214 | 0.1477 | 0.2429 | % | <= 10 | model and extraction |
+| model_agreement | 0.1214 | 0.1477 | 0.2451 | % | <= 10 | model and extraction |
 | gain_x2 | 1.99 | 1.993 | 1.995 | V/V | 1.96 to 2.04 | extraction |
 | gain_x8 | 7.891 | 7.924 | 7.947 | V/V | 7.84 to 8.16 | extraction |
 | dm_phase_margin_x2 | 63.89 | 73.93 | 79.95 | deg | >= 60 | extraction |
-| dm_phase_margin_x8 | 63.53 | 70.64 | 77.11 | deg | >= 60 | extraction |
-| cm_phase_margin_x2 | 59.44 | 65.45 | 70.88 | deg | >= 55 | extraction |
-| cm_phase_margin_x8 | 65.46 | 71.54 | 77.59 | deg | >= 55 | extraction |
+| dm_phase_margin_x8 | 63.53 | 70.63 | 77.11 | deg | >= 60 | extraction |
+| cm_phase_margin_x2 | 59.44 | 65.46 | 70.89 | deg | >= 55 | extraction |
+| cm_phase_margin_x8 | 63.45 | 70.45 | 77.27 | deg | >= 55 | extraction |
 | gain_change |  | none: the gain control logic is the next part built |  | us | <= 2 | pending |
 | logic_bench |  | none: the gain control logic is the next part built |  |  | <= 0 | pending |
 | logic_reset |  | none: the gain control logic is the next part built |  |  | <= 0 | pending |
 | logic_setup_slack |  | none: the gain control logic is the next part built |  | ns | >= 0 | pending |
 | logic_hold_slack |  | none: the gain control logic is the next part built |  | ns | >= 0 | pending |
 | logic_route |  | none: the gain control logic is the next part built |  |  | <= 0 | pending |
-| startup_vocm_late | 0.9199 | 0.9199 | 1.085 | us | <= 20 | extraction |
-| saturation_margin | 104.8 | 118.9 | 130.6 | mV | >= 50 | extraction |
+| startup_vocm_late | 0.9215 | 0.9215 | 1.092 | us | <= 20 | extraction |
+| saturation_margin | 104.8 | 118.8 | 130.6 | mV | >= 50 | extraction |
 | output_offset | -10.89 | -1.236 (mean, with mean -+ 3 sigma as min and max) | 8.417 | mV | -15 to 15 | extraction |
-| output_cm_error | -13.19 | -1.643 (mean, with mean -+ 3 sigma as min and max) | 9.906 | mV | -20 to 20 | extraction |
-| overdrive_recovery | 0.1211 | 0.1411 | 0.1608 | us | <= 1 | extraction |
-| settled_cm_error | -2.105 | -0.2312 | 2.431 | mV | -10 to 10 | extraction |
-| cm_shift_100khz | -2.443 | -0.6889 | 1.467 | mV | -5 to 5 | extraction |
-| cm_ripple_100khz | 0.4505 | 0.9824 | 1.561 | mV | <= 10 | extraction |
-| cm_shift_1mhz | -2.441 | -0.6855 | 1.472 | mV | -5 to 5 | extraction |
-| cm_ripple_1mhz | 0.4714 | 0.9571 | 1.58 | mV | <= 10 | extraction |
+| output_cm_error | -13.01 | -1.817 (mean, with mean -+ 3 sigma as min and max) | 9.371 | mV | -20 to 20 | extraction |
+| overdrive_recovery | 0.1211 | 0.1411 | 0.1609 | us | <= 1 | extraction |
+| settled_cm_error | -2.098 | -0.2074 | 2.499 | mV | -10 to 10 | extraction |
+| cm_shift_100khz | -2.434 | -0.6649 | 1.532 | mV | -5 to 5 | extraction |
+| cm_ripple_100khz | 0.4615 | 0.982 | 1.56 | mV | <= 10 | extraction |
+| cm_shift_1mhz | -2.432 | -0.6615 | 1.537 | mV | -5 to 5 | extraction |
+| cm_ripple_1mhz | 0.4727 | 0.9567 | 1.579 | mV | <= 10 | extraction |
 | model_bandwidth | 12.88 | 17.27 | 22.97 | MHz | >= 10 | model |
 | model_gain | 3.969 | 3.979 | 3.986 | V/V | 3.92 to 4.08 | model |
-| stress_cm_error | 1.035 | 3.019 | 5.494 | mV | -10 to 10 | schematic with sa, sb and sd from the layout |
-| stress_offset | -3.536e-09 | 3.826e-09 | 4.565e-09 | mV | -3 to 3 | schematic with sa, sb and sd from the layout |
+| stress_cm_error | 1.042 | 3.04 | 5.552 | mV | -10 to 10 | schematic with sa, sb and sd from the layout |
+| stress_offset | -4.356e-09 | 3.714e-09 | 3.714e-09 | mV | -3 to 3 | schematic with sa, sb and sd from the layout |
 | settling_001 | 111.9 | 137.6 | 145.1 | ns | <= 150 | extraction |
 | psrr_dm_1mhz | -88.22 | -66.51 (median of 30 samples) | -53.8 | dB | <= -50 | extraction |
 | bandwidth_x2 | 11.07 | 15.17 | 20.93 | MHz | >= 10 | extraction |
 | bandwidth_x8 | 16.33 | 21.88 | 28.88 | MHz | >= 10 | extraction |
-| hd3_x2 | -104.4 | -104.4 | -99.84 | dBc | <= -60 | extraction |
-| hd3_x8 | -83.78 | -80.96 | -79.73 | dBc | <= -60 | extraction |
+| hd3_x2 | -106.9 | -104.4 | -99.85 | dBc | <= -60 | extraction |
+| hd3_x8 | -83.93 | -81.03 | -79.66 | dBc | <= -60 | extraction |
 | noise_x2 | 18.67 | 21.98 | 25.89 | nV/rtHz | <= 28 | extraction |
 | noise_x8 | 10.08 | 11.8 | 13.89 | nV/rtHz | <= 20 | extraction |
-| settled_cm_error_x2 | -1.968 | -0.226 | 2.266 | mV | -10 to 10 | extraction |
-| settled_cm_error_x8 | -1.594 | 1.938 | 5.681 | mV | -10 to 10 | extraction |
+| settled_cm_error_x2 | -1.961 | -0.2022 | 2.334 | mV | -10 to 10 | extraction |
+| settled_cm_error_x8 | -3.086 | 0.2482 | 3.277 | mV | -10 to 10 | extraction |
 | saturation_margin_x2 | 104.8 | 118.8 | 130.6 | mV | >= 50 | extraction |
 | saturation_margin_x8 | 104.8 | 118.8 | 130.6 | mV | >= 50 | extraction |
 
@@ -137,6 +137,6 @@ make sim      # every bench once at the typical corner: figures, and the rows no
 make check    # measurement tests, then signoff run on each configuration and the pending list
 ```
 
-Both first install the Python packages in requirements.txt with pip and run `make build`, which draws fda_stage1 (build/gds/fda_stage1.gds and doc/plots/fda_stage1_layout.png), compiles the Verilog-A model (build/model/fda_core.osdi) and reads the configurations. `make sim` prints each run's figures and every row that is not met at that corner. The decks take the gain code as `.param gain` (2, 4 or 8, 4 by default), and the rows of the logic print as not measured until the gain control logic is built. `make sim` fails only when signoff cannot run a bench. `make check` is what CI runs, after .ci/run has installed make and patch with apt and requirements.txt with pip. On 8 cores the whole of .ci/run took 4 min 38 s on a clean clone here, and `make sim` 4 min 49 s on another. The amplifier's signoff run took 255 s in the run of the results table, of which the planted fault (the model bench again at five corners on a patched copy) took about 60 s, and the drawn cell's run 16 s. `make signoff` runs the amplifier's signoff alone, and `make CORNER=ss_hot sim` runs the benches at another corner. After `make signoff`, `make characteristics`, `make model-table` and `make results` write doc/characteristics.rst with this README's results table, doc/model.rst and doc/results.rst. The longer runs, whose results are kept in doc/, are `make crossings` (every bench at the 17 crossings, about 7 minutes), `make compare` (schematic against extraction), `make long-runs` (the model's long-record spectra, HD3 against amplitude and frequency, and HD2 under 30 mismatch refits, about 6 minutes, doc/long_runs.rst; `make model-spectra`, `make model-hd3` and `make model-hd2-mismatch` run one part each), `make pair-noise`, `make hd3-ss-hot` and `make plots`. The targets that plot (`make plots`, `make model-hd3` and `make long-runs`) install Matplotlib with pip first. `make settle-psrr` runs the settle bench at the five corners and the psrr bench over 30 mismatch samples at tt and without mismatch at the five corners, and writes doc/settling.rst and doc/supply_rejection.rst. `make load-range` runs the ac and stb_dm benches with 1 to 5 pF on each output at the five corners and writes doc/load_range.rst. `make output-range` runs the hd3 bench from 0.8 to 2 Vpp at the five corners and writes doc/output_range.rst.
+Both first install the Python packages in requirements.txt with pip and run `make build`, which draws fda_stage1 (build/gds/fda_stage1.gds and doc/plots/fda_stage1_layout.png), compiles the Verilog-A model (build/model/fda_core.osdi) and reads the configurations. `make sim` prints each run's figures and every row that is not met at that corner. The decks take the gain code as `.param gain` (2, 4 or 8, 4 by default). `make sim` runs the benches that are built, so the rows of the gain control logic do not appear there, and it fails only when signoff cannot run a bench. `make check` is what CI runs, after .ci/run has installed make and patch with apt and requirements.txt with pip. On 8 cores the whole of .ci/run took 4 min 38 s on a clean clone here, and `make sim` 4 min 49 s on another. The amplifier's signoff run took 255 s in the run of the results table, of which the planted fault (the model bench again at five corners on a patched copy) took about 60 s, and the drawn cell's run 16 s. `make signoff` runs the amplifier's signoff alone, and `make CORNER=ss_hot sim` runs the benches at another corner. After `make signoff`, `make characteristics`, `make model-table` and `make results` write doc/characteristics.rst with this README's results table, doc/model.rst and doc/results.rst. The longer runs, whose results are kept in doc/, are `make crossings` (every bench at the 17 crossings and every gain code that a row holds, about 14 minutes), `make compare` (schematic against extraction), `make long-runs` (the model's long-record spectra, HD3 against amplitude and frequency, and HD2 under 30 mismatch refits, about 15 minutes, doc/long_runs.rst; `make model-spectra`, `make model-hd3` and `make model-hd2-mismatch` run one part each), `make pair-noise`, `make hd3-ss-hot` and `make plots`. The targets that plot (`make plots`, `make model-hd3` and `make long-runs`) install Matplotlib with pip first. `make settle-psrr` runs the settle bench at the five corners and the psrr bench over 30 mismatch samples at tt and without mismatch at the five corners, and writes doc/settling.rst and doc/supply_rejection.rst. `make load-range` runs the ac and stb_dm benches with 1 to 5 pF on each output at the five corners and writes doc/load_range.rst. `make output-range` runs the hd3 bench from 0.8 to 2 Vpp at the five corners and writes doc/output_range.rst.
 
 The project needs ngspice 45 with the sky130A kit under $PDK_ROOT, OpenVAF for the model, Magic, Netgen and KLayout for the drawn cell, Python 3 with pip, through which the make targets install NumPy, pytest and the klayout module (requirements.txt) and Matplotlib for the plots, and `signoff`, the sign-off command installed on this machine. signoff runs the benches at each corner and mismatch sample, checks the drawn cell, holds every figure to the specification's limits and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
