@@ -136,7 +136,7 @@ The design plan was reviewed twice by reading it against the requirements, the f
      - On a fresh clone the README's first command, ``make sim``, stopped because the GDS had not been drawn.
      - minor
      - ``make sim`` and ``make check`` build what they need, and the Python packages that the project imports are listed once in requirements.txt and installed by the targets that need them. ``make sim`` runs the benches that are built and fails only when signoff cannot run one.
-     - Fresh clones of main with an empty HOME: ``make sim`` printed every bench at tt and listed only the x2 and x8 rows as not measured (4 min 49 s), and .ci/run, which calls ``make check``, passed (4 min 38 s) (run).
+     - Fresh clones of main with HOME set to an empty folder: ``make sim`` printed every bench at tt and no row missed or not measured (4 min 34 s), and .ci/run, which calls ``make check``, passed (5 min 54 s) (run).
    * - 26
      - The CM loop runs through the Miller capacitors. At x8, with 2.56 pF instead of 4.6, its crossover would rise by 1.8, from 23 to about 37 MHz at ss_cold_rc_low, with 45 to 50 degrees of margin against 55.
      - serious
