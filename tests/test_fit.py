@@ -58,13 +58,16 @@ def test_real_pole_pair_gives_its_quality():
     assert path.qn == pytest.approx(0.4, rel=1e-4)
 
 
+def assert_loop(loop, expected):
+    for name, value in loop._asdict().items():
+        assert value == pytest.approx(getattr(expected, name), rel=1e-3), name
+
+
 def test_common_mode_loop_is_recovered_in_section_order():
     freq = sweep()
     loop = fit.common_mode_loop(fit.rational_fit(freq, common_mode(freq), 2, 5, BAND))
     # the third doublet of a two-doublet fit cancels at the high-frequency pair
-    expected = fit.CommonModeLoop(1300.0, 30e3, 1.4e6, 2.4e6, 13e6, 21e6, 210e6, 0.72, 210e6, 210e6)
-    for name, value in loop._asdict().items():
-        assert value == pytest.approx(getattr(expected, name), rel=1e-3), name
+    assert_loop(loop, fit.CommonModeLoop(1300.0, 30e3, 1.4e6, 2.4e6, 13e6, 21e6, 210e6, 0.72, 210e6, 210e6))
 
 
 def three_doublets(freq):
@@ -74,9 +77,7 @@ def three_doublets(freq):
 def test_third_doublet_is_recovered_above_the_other_two():
     freq = sweep()
     loop = fit.common_mode_loop(fit.rational_fit(freq, three_doublets(freq), 3, 6, BAND))
-    expected = fit.CommonModeLoop(1300.0, 30e3, 1.4e6, 2.4e6, 13e6, 21e6, 210e6, 0.72, 260e6, 72e6)
-    for name, value in loop._asdict().items():
-        assert value == pytest.approx(getattr(expected, name), rel=1e-3), name
+    assert_loop(loop, fit.CommonModeLoop(1300.0, 30e3, 1.4e6, 2.4e6, 13e6, 21e6, 210e6, 0.72, 260e6, 72e6))
 
 
 def test_best_order_takes_three_doublets_where_two_fall_short():
