@@ -9,9 +9,11 @@ sys.path.insert(0, str(ROOT))
 
 import characteristics  # noqa: E402
 import values  # noqa: E402
+from measure import noise  # noqa: E402
 
-# input resistance with the 50 Ohm source: 5, 9 and 15 of the string's 45 units of 555.6 Ohm
-CODES = [("x2", 8.333), ("x4", 5.000), ("x8", 2.778)]
+# one side's string from source pin to output, as designed (45 units of 555.6 Ohm, less the source's 50)
+STRING_OHM = 24950.0
+CODES = ["x2", "x4", "x8"]
 
 # figure and its row at each code
 FIGURES = [
@@ -31,10 +33,11 @@ def gain_table(config_path=characteristics.CONFIG, values_path=characteristics.V
     figures = values.read_values(values_path)
     values.check(figures, limits, values_path)
     rows = [("Figure", "Code", "Min", "Typ", "Max", "Unit", "Limit")]
-    for code, ohms in CODES:
-        rows.append(("input resistance", code, "", f"{ohms:.3f}", "", "kOhm", "by design"))
+    for code in CODES:
+        ohms = noise.input_ohm(STRING_OHM, int(code[1:]))
+        rows.append(("input resistance", code, "", f"{ohms / 1e3:.3f}", "", "kOhm", "by design"))
     for label, by_code in FIGURES:
-        for code, _ in CODES:
+        for code in CODES:
             name = by_code[code]
             if name not in figures:
                 raise values.ValuesError(f"{values_path} has no figure of row {name}")

@@ -34,18 +34,22 @@ STRING_UNITS = 45
 TAP_UNITS = {2: 15, 4: 9, 8: 5}
 
 
+def input_ohm(string_ohm, code):
+    """Rin at a gain code, the source's 50 Ohm included, from one side's string (source pin to output)."""
+    if code not in TAP_UNITS:
+        raise MeasureError(f"gain code {code} is not one of {sorted(TAP_UNITS)}")
+    return (string_ohm + SOURCE_OHM) * TAP_UNITS[code] / STRING_UNITS
+
+
 def resistor_floor(string_ohm, code, kelvin):
     """Return the feedback string's noise referred to the source, nV/rtHz: 4kT (2 Rin + 2 Rback / G^2).
 
     string_ohm is one side's string from source pin to output, code the gain code (2, 4 or 8).
     """
-    if code not in TAP_UNITS:
-        raise MeasureError(f"gain code {code} is not one of {sorted(TAP_UNITS)}")
+    rin = input_ohm(string_ohm, code)
     if string_ohm <= 0 or kelvin <= 0:
         raise MeasureError("string resistance and temperature must be positive")
-    total = string_ohm + SOURCE_OHM
-    rin = total * TAP_UNITS[code] / STRING_UNITS
-    rback = total - rin
+    rback = string_ohm + SOURCE_OHM - rin
     gain = rback / rin
     return math.sqrt(4 * BOLTZMANN * kelvin * (2 * rin + 2 * rback / gain**2)) * 1e9
 

@@ -75,3 +75,8 @@ def test_resistor_floor_grows_with_temperature_and_resistance():
 def test_resistor_floor_refuses_bad_inputs(code, ohm, kelvin):
     with pytest.raises(MeasureError):
         noise.resistor_floor(ohm, code, kelvin)
+
+
+@pytest.mark.parametrize("code, ohm", [(2, 8333.333), (4, 5000.0), (8, 2777.778)])
+def test_input_resistance_counts_the_source(code, ohm):
+    assert noise.input_ohm(24950.0, code) == pytest.approx(ohm, abs=1e-3)
