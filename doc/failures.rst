@@ -158,6 +158,15 @@ A sweep of the split (31, 34, 37, 40 and 43 um switched at tt, 39 and 40 um at t
 
 Fix: the section is 10/32 of the pair devices, which leaves 0.62 of the DC gain at x8 and lets the CM crossover rise by 1.2 instead of holding it (stb_cm reads 63.6 degrees at ss_cold_rc_low at x8, against 59.4 at x4). 31 um of copy stay on and 27 um are switched, found by the same kind of sweep (30 and 31 um at the five corners). The extracted x8 error is within 3.3 mV at every corner and vocm, the stressed schematic reads 9.2 mV at ss_hot and vocm = 0.8 V, and x4 is as before.
 
+Settling 341 ns at ss_hot with the Cf switches in
+-------------------------------------------------
+
+With the three tap switches, three Cf switches and their wells in place, the settle bench at ss_hot took 340.9 ns to settle to 0.01% after the falling 0.8 V output step, against 150 ns, and 145.5 ns after the rising one. The tail decayed over about 200 ns from 0.7 mV. With the plates of the two off Cfs (x8 and x2 at x4) cut to 1 um squares the bench gave 144.8 ns, and with the Cf switches' junction areas set to zero 145.0 ns. So the cause was the off Cf's switch-side plate. It hangs from the output through Cf and floated at the op amp input's level, and a falling output drove it far enough below the p-well, which is the op amp input, to forward-bias its junction and draw charge from the input.
+
+Two fixes failed first. A weak PMOS (0.42/4 um) that held the off plate at vdd let the plate relax through it within the settling window, and settling took 120 to 244 ns over the five corners, slower at every corner in both directions. Cf switches in the substrate with their bodies at vss (25, 50 and 90 um for Ron Cf of 0.8 ns) left the plates floating at 0.13 to 0.16 V in the operating point, so the same junction, now into the substrate, forward-biased again (304 ns at tt, 384 ns at ss_cold, and ss_hot not settled within the bench's window). Their body effect also cost the DM margin at x4, 58.3 degrees at ss_cold_rc_low.
+
+Fix: the Cf switches stay 10/0.15 um in the tap switches' p-well, and each off plate carries a PMOS (1/0.15 um) with its gate at vdd, whose leakage lifts the plate towards vdd over milliseconds (1.31 to 1.79 V in the operating point over the corners). The junction then stays reverse-biased at any swing, and nothing conducts within the settling window. The settle bench reads 112 to 145 ns over the corners, and 147.9 ns at the worst crossing.
+
 x2 margin 55 degrees with a third Miller segment
 ------------------------------------------------
 
