@@ -9,7 +9,7 @@ CORNER ?= tt
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all packages plot-packages build layout model build-folder test check sim signoff pair-noise hd3-ss-hot plots results clean
+.PHONY: all packages plot-packages build layout model logic build-folder test check sim signoff pair-noise hd3-ss-hot plots results clean
 
 all: build
 
@@ -21,8 +21,8 @@ packages:
 plot-packages: packages
 	PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install -q matplotlib
 
-# fda_stage1 drawn from its script, the model compiled, and the configurations must read
-build: layout model
+# fda_stage1 drawn from its script, the model and the logic compiled, and the configurations must read
+build: layout model logic
 	@for config in $(CONFIGS); do signoff validate $$config || exit 1; done
 
 # fda_stage1 drawn from its script: GDS under build/gds, picture in doc/plots
@@ -37,6 +37,13 @@ build/model/fda_core.osdi: model/fda_core.va
 	@mkdir -p build/model
 	openvaf $< -o $@.new
 	mv $@.new $@
+
+# the gain control logic compiled for ngspice's d_cosim, which runs it in Icarus
+logic: build/logic/fda_gain_control.vvp
+
+build/logic/fda_gain_control.vvp: rtl/fda_gain_control.sv
+	@mkdir -p build/logic
+	iverilog -g2012 -o $@ $<
 
 test: packages
 	$(PYTHON) -m pytest -q tests
