@@ -1,13 +1,5 @@
-* fda bench fixture: 50 Ohm source, vocm source resistance, 2 pF ADC loads, gain pins
-.param cload = 2p
-.include $ROOT/circuits/fda_pga.spice
+* fda bench fixture: the stage with its gain pins held at a fixed code
+.include $ROOT/benches/stage.spice
 .include $ROOT/benches/pins.spice
 
-Rsp sp vip 50
-Rsn sn vin 50
-* ADC reference output resistance
-Rvocm vocmsrc vocm 1k
-Xdut vip vin outp outn vocm ibias tap_on2 tap_on1 tap_on0 cc_on vdd 0 fda_pga
-CLP outp 0 {cload}
-CLN outn 0 {cload}
 Xpins tap_on2 tap_on1 tap_on0 cc_on 0 fda_pins gain={gain}
