@@ -2,14 +2,15 @@
 
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-BENCHES := tran tran_late ac stb_dm stb_cm hd3 noise cm2dm cin op mismatch overdrive settle psrr stress model
+BENCHES := tran tran_late ac stb_dm stb_cm hd3 noise cm2dm cin op mismatch overdrive settle psrr stress model \
+  gain_step logic flow
 CORNER ?= tt
 
 # a failing command inside a pipe must fail the target
 SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -c
 
-.PHONY: all packages plot-packages build layout model logic build-folder test check sim signoff pair-noise hd3-ss-hot plots results clean
+.PHONY: all packages plot-packages build layout model logic flow build-folder test check sim signoff pair-noise hd3-ss-hot plots results clean
 
 all: build
 
@@ -45,6 +46,10 @@ build/logic/fda_gain_control.vvp: rtl/fda_gain_control.sv
 	@mkdir -p build/logic
 	iverilog -g2012 -o $@ $<
 
+# the logic through the kit's stock OpenROAD flow: GDS and reports under build/flow
+flow: packages
+	$(PYTHON) flow/run.py
+
 test: packages
 	$(PYTHON) -m pytest -q tests
 
@@ -56,8 +61,8 @@ check: build test
 	exit $$status
 
 # every bench at one corner: the figures of each run, and every row not met there
-# signoff sim exits 1 when a row is missed or not measured (the gain_step bench until the gain
-# control logic is built) and 2 when it cannot run a bench; only the second stops the target.
+# signoff sim exits 1 when a row is missed or not measured and 2 when it cannot run a bench;
+# only the second stops the target.
 sim: build
 	@for bench in $(BENCHES); do \
 	  signoff sim signoff/fda.toml $$bench --corner $(CORNER) > build/sim.log 2>&1; status=$$?; \
@@ -75,8 +80,9 @@ pair-noise: packages | build-folder
 hd3-ss-hot: build
 	signoff sim signoff/fda.toml hd3 --corner ss_hot
 
+# every plot, or some: make plots PLOT=gain_change
 plots: plot-packages
-	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/plots.py $(PLOT)
 
 # after make signoff
 results: packages
@@ -89,8 +95,8 @@ build-folder:
 	@mkdir -p build
 
 # crossings and schematic against extraction, outside CI
-# signoff sim exits 1 on a row missed or not measured (the gain_step bench until the gain control
-# logic is built), and the table is written before the target fails.
+# signoff sim exits 1 on a row missed or not measured, and the table is written before the target
+# fails.
 .PHONY: crossings compare
 
 crossings: packages | build-folder

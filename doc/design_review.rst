@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design plan was reviewed twice by reading it against the requirements, the first cut once more by running its benches, the signed-off design with its drawn first stage again by running its benches (rows 19 to 25), and the plan of the programmable gain by reading it with hand estimates and small numerical models started from the built x4 figures (rows 26 to 33). Each row is one finding, with what the design does about it and the run that covers it, or why that run has not happened yet. Figures name their bench and corner and come from ``signoff run signoff/fda.toml`` with fda_stage1 extracted, unless the row says otherwise. Crossings are the 17 corners of doc/crossings.rst (``make crossings``), also with fda_stage1 extracted.
+The design plan was reviewed twice by reading it against the requirements, the first cut once more by running its benches, the signed-off design with its drawn first stage again by running its benches (rows 19 to 25), and the plan of the programmable gain by reading it with hand estimates and small numerical models started from the built x4 figures (rows 26 to 33), and the built gain step by reading it and running the settle bench at each code with 4 us holds, the settle bench with the off feedforward plates started at the summing-node level, a gain change with the control pins driven from sources at four corners, and operating points at two gmin values (rows 34 to 38). Each row is one finding, with what the design does about it and the run that covers it, or why that run has not happened yet. Figures name their bench and corner and come from ``signoff run signoff/fda.toml`` with fda_stage1 extracted, unless the row says otherwise. Crossings are the 17 corners of doc/crossings.rst (``make crossings``), also with fda_stage1 extracted.
 
 .. list-table::
    :header-rows: 1
@@ -151,7 +151,7 @@ The design plan was reviewed twice by reading it against the requirements, the f
      - With a binary code, a change from x4 (01) to x8 (10) whose bit 0 falls 120 ns before bit 1 rises passes through x2 (00), and x8 is reached after 1.4 us.
      - serious
      - The code is to be Gray-mapped (00 x2, 01 x4, 11 x8, 10 refused) in the gain control logic, which is the next part built. The analog stage takes one control pin a tap and one for the Miller segment, so it never sees the code.
-     - Not run yet: the logic's self-checking testbench with skewed pins (logic_bench) comes with the logic, and stands in signoff/pending.
+     - logic_bench (logic bench, run): 0 failures in 2025 changes, 1296 of them with skewed pins and 652 straight between x2 and x8, with 842 refusals of code 10 and 1222 glitches. The gain_step bench passes the pins through 10 on the way from x8 to x2, and the logic goes straight to x2 (run).
    * - 29
      - Planted circuit faults in fda_stage2's schematic stop acting once fda_stage2 is drawn, and the doubled-Cc patch stopped applying once Cc was split.
      - serious
@@ -161,7 +161,7 @@ The design plan was reviewed twice by reading it against the requirements, the f
      - The logic's rows are printed by the project's own benches, while signoff's kind block has its own bench, gate-level, timing and crossing checks.
      - serious
      - Not adopted: the logic gets no configuration of kind block. Its testbench is to cover the synchroniser with skewed and glitching pins itself, and the flow script to print OpenSTA's and the router's own figures.
-     - Not run yet: logic_bench, logic_setup_slack, logic_hold_slack and logic_route come with the logic and stand in signoff/pending.
+     - logic_bench and logic_reset (logic bench, run): 0 failures and 0 unknown outputs. logic_setup_slack, logic_hold_slack and logic_route (flow bench, run): 13.55 ns at the slow corner, 0.14 ns at the fast corner and 0 violations after routing, and the kit's KLayout deck finds no error in the flow's GDS.
    * - 31
      - An off Miller segment's switch-side plate floats and follows the output, and switching it on dumps up to 1.5 pC onto the stage-1 output.
      - minor
@@ -177,3 +177,28 @@ The design plan was reviewed twice by reading it against the requirements, the f
      - minor
      - The plan was corrected. The wire loads on the outputs stay in fda_core_wires.
      - None needed.
+   * - 34
+     - An off tap's Cf plate (c2p, c8p and their mirrors in fda_feedback) is held only by an off PMOS's leakage, so ngspice's gmin sets its level at the cold corners (1.308 V at ss_cold_rc_low with gmin 1e-12, 1.708 V with 1e-16), and in silicon it creeps to vdd. Closing the tap dumps that charge into both summing nodes: the output CM dips 47.9 mV at tt, 70.6 mV at ff_cold and 89.3 mV with the plates at vdd, and the differential output overshoots by 13 to 46 mV.
+     - serious
+     - Open. Every node of the switch network is to be held at a defined level through a conducting device in both states, so that no level is set by leakage or gmin and an off capacitor reconnects with no stored charge. This is the repair of the switch network, the next part built.
+     - The gain_step bench prints the largest CM deviation during a change as cm_deviation_mv, with no row until the repair: 49.3 mV at tt and 73.7 mV at ff_cold, both when the x2 tap closes in the change from x8, and 20.4 to 27.8 mV at the ss corners (``signoff sim signoff/fda.toml gain_step`` at the five corners, logic acting). The CM excursion row and the operating point at two gmin values come with the repair.
+   * - 35
+     - A plate just released at a code change sits at the summing-node level. A falling 0.4 V step a side then takes it to 0.49 V and forward-biases the switch junctions into the summing node (40 nA at ss_hot). The x4 step then does not settle to 0.01% within 4 us at ss_hot, against 143.5 ns from the operating point, and after an x2 to x4 change the settle bench reads 148.1 ns against 150.
+     - serious
+     - Open, with the same repair as row 34.
+     - Not run yet: the settle bench after a code change at every corner comes with the repair of the switch network.
+   * - 36
+     - At x8 the weak keeper (0.42/4 um, 67 to 158 kOhm) sits in series with the off 2.04 pF segment and makes a doublet at 0.38 to 1.2 MHz. 0.01% settling of the 0.8 V step then takes 755 ns at ff_cold, 1100 ns at ss_cold and 1998 ns at ss_hot, against 112 to 145 ns at x4. Without the keeper the floating plate forward-biases the segment switch's well at ss_hot (742 ns). stb_dm cannot see a doublet two decades below the crossover.
+     - serious
+     - Open. No resistive element is to sit in series with an off segment, and its plate is to be held hard at a defined level with every junction reverse-biased at any swing.
+     - Not run yet: the settle bench at x2 and x8 with project rows at 150 ns at every corner comes with the repair of the switch network.
+   * - 37
+     - The switches cost 3 degrees of DM margin at x4 (61.1 degrees at ss_cold_rc_low, 64.25 before them), and 60 degrees now holds only up to 2 pF of load (3.5 pF before). Drawing fda_stage2 adds routing capacitance on o1 and the outputs, so its extraction is likely to miss dm_phase_margin.
+     - serious
+     - Open. The margin is to be restored to 62 degrees or more at every code and corner before fda_stage2 is drawn.
+     - Not run yet: dm_phase_margin at x2, x4 and x8 and ``make load-range`` after that repair.
+   * - 38
+     - cc_on's edges kick cmc by -50 and +35 mV through the CMFB section's switches (output CM -22 to -29 mV and +7 to +17 mV). By reading, the section's buffer leaves da, db and dm floating for about 1 ns when cc_on rises.
+     - minor
+     - Open. None is needed while the CM excursion row holds, and that row comes with the repair of the switch network.
+     - Seen in the same gain_step runs, read in the 150 ns after each cc_on edge: the output CM dips 15.8 to 32.4 mV when cc_on falls and rises 7.6 to 13.7 mV when it rises, over the five corners. The CM excursion row comes with the repair of the switch network.

@@ -173,3 +173,10 @@ x2 margin 55 degrees with a third Miller segment
 The plan gave x2 a third Miller segment of 3.07 pF, for 7.67 pF in all, and a Cf near 0.5 pF. stb_dm read 54.9 degrees at ss_cold_rc_low and 56.9 at ff_cold at x2, against 60. At x2 the op amp's 3 pF input capacitance with the 5.6 kOhm of the string makes a pole near 9.5 MHz, which Cf must cancel, and a larger Cf puts its own pole, 1/(2 pi Rback Cf), into the closed-loop gain. A sweep of Cf (0.5 to 0.9 pF) and of the third segment (0 to 3.6 pF) at ss_cold_rc_low, ff_cold and ss_hot showed that every picofarad of the segment cost margin and bandwidth: with 0.69 pF of Cf the margin went from 61.4 degrees with 1.8 pF of segment to 64.8 without, and the ss_hot bandwidth from 9.98 to 10.12 MHz.
 
 Fix: x2 keeps the x4 Miller capacitor (4.6 pF) and takes a Cf of 0.634 pF (17.8 by 17.8 um). stb_dm reads 64.0 degrees at ss_cold_rc_low and the bandwidth 11.0 MHz at ss_hot. The third segment and its control pin were not built, so the stage has one Miller control pin, cc_on, off at x8.
+
+A met3 area error at a pin of the hardened logic
+------------------------------------------------
+
+The first run of the kit's stock flow on the gain control logic routed with no violation, and its setup and hold slack were 13.52 and 0.14 ns. The kit's KLayout deck (sky130A_mr.drc, front end, back end and off-grid) still found one error in its GDS, m3.6 at the tap_on[2] pin: the routed met3 stub was under the 0.24 um2 minimum area. The flow places the pins on the side edges on met3, and the GDS carries each pin box on the pin layer only, so the stub that the router counted together with the pin box stood alone in the GDS and ended about 0.58 um short of the edge.
+
+Fix: the pins go on the top and bottom edges only (``PLACE_PINS_ARGS = -exclude left:* -exclude right:*`` in flow/config.mk), on met2, whose stubs clear its minimum area. The deck then finds no error (``signoff sim signoff/fda.toml flow --corner tt``, gds_drc_errors = 0), and the flow bench runs the deck on every GDS it builds.

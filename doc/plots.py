@@ -22,9 +22,8 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ss_cold_rc_low"]
 
 
 def signoff_sim(arguments):
-    """signoff sim exits 1 when a row is missed or not measured (the gain_step bench until the gain
-    control logic is built) and 2 when it cannot run; the first leaves the records, whose reading
-    fails if one is missing."""
+    """signoff sim exits 1 when a row is missed or not measured and 2 when it cannot run; the first
+    leaves the records, whose reading fails if one is missing."""
     result = subprocess.run(["signoff", "sim", *arguments], cwd=ROOT, capture_output=True, text=True)
     if result.returncode > 1:
         raise subprocess.CalledProcessError(result.returncode, result.args, result.stdout, result.stderr)
@@ -172,14 +171,52 @@ def noise_spectrum():
     figure.savefig(PLOTS / "noise.png", dpi=90)
 
 
-def main():
+def gain_change():
+    """The gain_step bench at tt: the pins, the logic's outputs and the stage, whole record and the x8 to x2 change."""
+    record = wrdata.read(simulate("gain_step", "tt") / "gain_step.dat",
+                         ["vout", "vcm", "v(vocm)", "v(code1)", "v(code0)", "v(tap_on2)", "v(tap_on1)",
+                          "v(tap_on0)", "v(cc_on)", "v(busy)"])
+    time = record.scale * 1e6
+    traces = [("gain_code[1]", "v(code1)"), ("gain_code[0]", "v(code0)"), ("tap_on[2] x8", "v(tap_on2)"),
+              ("tap_on[1] x4", "v(tap_on1)"), ("tap_on[0] x2", "v(tap_on0)"), ("cc_on", "v(cc_on)"),
+              ("busy", "v(busy)")]
+    full = record[traces[0][1]].max()
+
+    figure, axes = plt.subplots(3, 2, figsize=(9, 6.4), sharex="col", gridspec_kw={"height_ratios": [2.2, 1, 1]})
+    for column, span in enumerate([(0.5, 10), (3.9, 5.0)]):
+        pins, differential, common = axes[:, column]
+        for row, (label, vector) in enumerate(traces):
+            level = len(traces) - 1 - row
+            pins.plot(time, level * 1.5 + record[vector] / full, color="tab:blue" if row < 2 else "black", linewidth=1)
+            if column == 0:
+                pins.text(span[0] - 0.1, level * 1.5 + 0.3, label, ha="right", va="center", fontsize=8)
+        pins.set(xlim=span, yticks=[], title="whole record" if column == 0 else "x8 to x2, pins through 10")
+        differential.plot(time, record["vout"])
+        differential.set(ylabel="outp - outn (V)")
+        common.plot(time, (record["vcm"] - record["v(vocm)"]) * 1e3)
+        common.set(xlabel="time (us)", ylabel="CM - vocm (mV)")
+        for panel in (pins, differential, common):
+            panel.grid(True, alpha=0.3)
+    figure.suptitle("Gain changes x4, x8, x2, x4 with the logic acting, 50 mV in, tt", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(PLOTS / "gain_change.png", dpi=80)
+
+
+PLOTTERS = {"closed_loop": closed_loop, "loops": loops, "startup": startup,
+            "input_capacitance": input_capacitance, "noise_spectrum": noise_spectrum, "gain_change": gain_change}
+
+
+def main(argv):
+    """Every plot, or those named on the command line."""
+    unknown = [name for name in argv if name not in PLOTTERS]
+    if unknown:
+        print(f"error: no plot named {', '.join(unknown)}; the plots are {', '.join(PLOTTERS)}", file=sys.stderr)
+        return 2
     PLOTS.mkdir(parents=True, exist_ok=True)
-    closed_loop()
-    loops()
-    startup()
-    input_capacitance()
-    noise_spectrum()
+    for name in argv or PLOTTERS:
+        PLOTTERS[name]()
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main(sys.argv[1:]))
