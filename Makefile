@@ -100,7 +100,7 @@ build-folder:
 .PHONY: crossings compare
 
 crossings: packages | build-folder
-	@benches=$$($(PYTHON) doc/values.py benches signoff/fda.toml) || exit 1; \
+	@benches=$$($(PYTHON) doc/values.py corner-benches signoff/fda.toml) || exit 1; \
 	corners=$$($(PYTHON) doc/values.py corners char/crossings.toml) || exit 1; \
 	jobs=$$(nproc); \
 	echo "signoff sim char/crossings.toml $$benches at the crossings, mismatch rows left out (--samples 0)"; \
@@ -110,7 +110,7 @@ crossings: packages | build-folder
 	exit $$status
 
 compare: packages | build-folder
-	@benches=$$($(PYTHON) doc/values.py benches signoff/fda.toml) || exit 1; \
+	@benches=$$($(PYTHON) doc/values.py corner-benches signoff/fda.toml) || exit 1; \
 	jobs=$$(nproc); \
 	status=0; \
 	signoff sim signoff/fda.toml $$benches --schematic -j $$jobs --out build/compare/schematic || status=1; \

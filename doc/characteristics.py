@@ -22,13 +22,19 @@ END = "<!-- end of results -->"
 
 
 def source(limit):
-    """What made the figure: the model, or the transistors with fda_stage1 extracted."""
+    """What made the figure: the model, the transistors with fda_stage1 extracted, or the logic's own tools."""
     if limit.figure == "model.bw_error_pct":
         return "model and extraction"
     if limit.figure.startswith("model."):
         return "model"
     if limit.figure.startswith("stress."):
         return "schematic with sa, sb and sd from the layout"
+    if limit.figure.startswith("logic."):
+        return "RTL in Icarus"
+    if limit.figure.startswith("flow."):
+        return "stock OpenROAD flow"
+    if limit.figure.startswith("gain_step."):
+        return "extraction, with the RTL in Icarus"
     return "extraction"
 
 
@@ -92,7 +98,8 @@ def rst(rows):
     lines += [f"Every row of ``signoff run signoff/fda.toml`` of {stamp()}, least, typical and greatest over the corners "
               "that the row is held at (the typical figure is the one at tt, or the statistic named). Extraction means "
               "fda_stage1 extracted from its layout with parasitic capacitance and the other blocks from their schematics; "
-              "model means the Verilog-A model fitted at that corner.", ""]
+              "model means the Verilog-A model fitted at that corner. The rows of the RTL in Icarus and of the stock "
+              "OpenROAD flow are judged once, in a run that has no corner, and are listed under tt.", ""]
     table = [("Row", "Condition", "Min", "Typ", "Max", "Unit", "Limit", "Source")]
     for row in rows:
         least, typical, greatest = cells(row)

@@ -76,7 +76,12 @@ def compare_table(config_path, schematic_path, extracted_path):
     for name, sides in missing.items():
         bench = limits[name].figure.split(".")[0]
         where = "either run" if len(sides) == 2 else f"the {sides[0]} run"
-        reason = "" if bench in built else f", because its bench ({bench}) is not built yet"
+        if bench not in built:
+            reason = f", because its bench ({bench}) is not built yet"
+        elif bench not in values.corner_benches(config):
+            reason = f", because its bench ({bench}) runs once with no corners and is not compared"
+        else:
+            reason = ""
         lines.append(f"- {name} has no figure in {where}{reason}.")
     return lines
 

@@ -202,8 +202,20 @@ def gain_change():
     figure.savefig(PLOTS / "gain_change.png", dpi=80)
 
 
+def logic_layout():
+    """The gain control logic as the stock flow routed it; make flow builds the GDS first."""
+    sys.path.insert(0, str(ROOT / "layout"))
+    import fda_stage1  # noqa: E402
+
+    gds = ROOT / "build" / "flow" / "results" / "sky130hd" / "fda_gain_control" / "base" / "6_final.gds"
+    if not gds.is_file():
+        raise FileNotFoundError(f"{gds} is missing; run make flow first")
+    fda_stage1.render(gds, PLOTS / "fda_gain_control_layout.png", 640, 640)
+
+
 PLOTTERS = {"closed_loop": closed_loop, "loops": loops, "startup": startup,
-            "input_capacitance": input_capacitance, "noise_spectrum": noise_spectrum, "gain_change": gain_change}
+            "input_capacitance": input_capacitance, "noise_spectrum": noise_spectrum, "gain_change": gain_change,
+            "logic_layout": logic_layout}
 
 
 def main(argv):

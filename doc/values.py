@@ -80,6 +80,17 @@ def benches(config):
     return [bench["name"] for bench in config.get("bench", [])]
 
 
+def corner_benches(config):
+    """The benches that vary with the corner; the logic's run once and are judged in signoff run."""
+    return [bench["name"] for bench in config.get("bench", []) if "no_corners" not in bench]
+
+
+def once_rows(limits, config):
+    """Rows whose bench runs once with no corners."""
+    once = set(benches(config)) - set(corner_benches(config))
+    return [name for name, limit in limits.items() if limit.figure.split(".")[0] in once]
+
+
 def netlist_phrase(config, netlists):
     """How a run's figures were simulated, from signoff's netlist column and the drawn cells."""
     drawn = [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
@@ -232,12 +243,14 @@ def table(rows, header_lines=1):
 
 # make reads the benches and corners from here
 def main(argv):
-    if len(argv) != 2 or argv[0] not in ("benches", "corners"):
-        print("usage: values.py benches|corners CONFIG", file=sys.stderr)
+    if len(argv) != 2 or argv[0] not in ("benches", "corner-benches", "corners"):
+        print("usage: values.py benches|corner-benches|corners CONFIG", file=sys.stderr)
         return 2
     try:
         if argv[0] == "benches":
             names = benches(load_config(argv[1]))
+        elif argv[0] == "corner-benches":
+            names = corner_benches(load_config(argv[1]))
         else:
             names = own_corners(argv[1])
     except ValuesError as error:
@@ -246,7 +259,7 @@ def main(argv):
     if not names:
         print(f"error: {argv[1]} names no {argv[0]}", file=sys.stderr)
         return 1
-    print((" " if argv[0] == "benches" else ",").join(names))
+    print((",".join if argv[0] == "corners" else " ".join)(names))
     return 0
 
 

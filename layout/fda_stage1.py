@@ -526,7 +526,7 @@ def rows():
     return list(drawn_rows)
 
 
-def render(gds, png):
+def render(gds, png, width=1600, height=800):
     import klayout.lay as lay
 
     view = lay.LayoutView()
@@ -549,7 +549,7 @@ def render(gds, png):
         view.insert_layer(view.end_layers(), properties)
     view.max_hier()
     view.zoom_fit()
-    view.save_image(str(png), 1600, 800)
+    view.save_image(str(png), width, height)
 
 
 def main():

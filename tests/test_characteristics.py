@@ -88,6 +88,12 @@ def test_missing_pending_list_fails(tmp_path):
         values.pending_rows(tmp_path / "pending")
 
 
+def test_source_names_the_logic_tools():
+    assert characteristics.source(limit("logic_bench", figure="logic.failures")) == "RTL in Icarus"
+    assert characteristics.source(limit("logic_route", figure="flow.route_violations")).startswith("stock OpenROAD")
+    assert characteristics.source(limit("gain_change", figure="gain_step.settle_us")).endswith("RTL in Icarus")
+
+
 def test_source_names_the_stress_bench():
     assert characteristics.source(limit("stress_offset", figure="stress.offset_mv")).startswith("schematic")
 

@@ -122,3 +122,21 @@ def test_row_with_no_figure_and_not_pending_is_a_hole(tmp_path):
                                      if not line.startswith("noise,")))
     _, trouble = crossings.crossing_table(CONFIG, without_noise, pending)
     assert "noise has no value at any crossing." in trouble
+
+
+def test_row_of_a_bench_with_no_corners_is_stated_and_is_no_hole(tmp_path):
+    limits_file = tmp_path / "limits.toml"
+    limits_file.write_text((CASES / "values_limits.toml").read_text().replace(
+        'deck = "benches/noise.sp"', 'command = "true"\nno_corners = "runs once"'))
+    config = tmp_path / "crossings.toml"
+    config.write_text(CONFIG.read_text().replace("tests/cases/values_limits.toml", str(limits_file)))
+    pending = tmp_path / "pending"
+    pending.write_text("")
+    without_noise = tmp_path / "values.csv"
+    without_noise.write_text("".join(line for line in (CASES / "values_crossings.csv").read_text().splitlines(True)
+                                     if not line.startswith("noise,")))
+    assert "noise" in values.benches(values.load_config(config))
+    assert "noise" not in values.corner_benches(values.load_config(config))
+    lines, trouble = crossings.crossing_table(config, without_noise, pending)
+    assert "benches that run once with no corners (noise)" in "\n".join(lines)
+    assert not any(line.startswith("noise") for line in trouble)

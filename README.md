@@ -39,6 +39,7 @@ vip (50 Ohm) ---+                                                       |
 | fda_cmfb | circuits/fda_cmfb.spice | level shifters on outp, outn and vocm, two degenerated NMOS pairs, boosted PMOS diode onto cmc, a section switched off at x8 |
 | fda_feedback | circuits/fda_feedback.spice | a res_high_po string of 45 equal legs a side, Kelvin tap switches in isolated p-wells, a switched MIM Cf a tap, gate buffers |
 | fda_core model | model/fda_core.va | Verilog-A macromodel of fda_core at x4, fitted per corner by the model bench (benches/model.py) |
+| fda_gain_control | rtl/fda_gain_control.sv, flow/ | gain control logic: Gray-coded pins through a two-flop synchroniser, make-before-break tap steps, cc_on ordered by beta; hardened by the kit's stock OpenROAD flow |
 
 | Pin | Direction | Use |
 |---|---|---|
@@ -56,7 +57,7 @@ vip (50 Ohm) ---+                                                       |
 | x4 | 010 | 1 | 5.00 kOhm | 4.6 pF |
 | x8 | 100 | 0 | 2.78 kOhm | 2.56 pF |
 
-The control pins take CMOS levels from the gain control logic (not built yet); the benches drive them from a gain code (`.param gain = 2`, 4 or 8) through benches/pins.spice.
+The control pins take CMOS levels from the gain control logic, fda_gain_control, whose pins are clk (20 MHz), rst_n, gain_code[1:0] (00 x2, 01 x4, 11 x8, 10 refused), and the outputs tap_on[2:0], cc_on, code_error and busy. A change starts on the fifth clock edge after the pins change and runs in steps of 200 ns, the new tap closed before the old one opens. The benches that hold one code drive the pins from `.param gain = 2`, 4 or 8 through benches/pins.spice, and the gain_step bench runs the logic itself in Icarus through ngspice's d_cosim.
 
 The design is explained in doc/datasheet.rst.
 
@@ -89,12 +90,15 @@ Every row of `signoff run signoff/fda.toml` of 2026-12-25, least, typical and gr
 | dm_phase_margin_x8 | 63.53 | 70.63 | 77.11 | deg | >= 60 | extraction |
 | cm_phase_margin_x2 | 59.44 | 65.46 | 70.89 | deg | >= 55 | extraction |
 | cm_phase_margin_x8 | 63.45 | 70.45 | 77.27 | deg | >= 55 | extraction |
-| gain_change |  | none: the gain control logic is the next part built |  | us | <= 2 | pending |
-| logic_bench |  | none: the gain control logic is the next part built |  |  | <= 0 | pending |
-| logic_reset |  | none: the gain control logic is the next part built |  |  | <= 0 | pending |
-| logic_setup_slack |  | none: the gain control logic is the next part built |  | ns | >= 0 | pending |
-| logic_hold_slack |  | none: the gain control logic is the next part built |  | ns | >= 0 | pending |
-| logic_route |  | none: the gain control logic is the next part built |  |  | <= 0 | pending |
+| gain_change | 0.7026 | 0.7176 | 0.7176 | us | <= 2 | extraction, with the RTL in Icarus |
+| logic_bench | 0 | 0 | 0 |  | <= 0 | RTL in Icarus |
+| logic_reset | 0 | 0 | 0 |  | <= 0 | RTL in Icarus |
+| logic_setup_slack | 13.55 | 13.55 | 13.55 | ns | >= 0 | stock OpenROAD flow |
+| logic_hold_slack | 0.1418 | 0.1418 | 0.1418 | ns | >= 0 | stock OpenROAD flow |
+| logic_route | 0 | 0 | 0 |  | <= 0 | stock OpenROAD flow |
+| gain_change_out_low | 0.6417 | 0.6595 | 0.6864 | V | >= 0.3 | extraction, with the RTL in Icarus |
+| gain_change_out_high | 1.109 | 1.109 | 1.115 | V | <= 1.5 | extraction, with the RTL in Icarus |
+| logic_gds_drc | 0 | 0 | 0 |  | <= 0 | stock OpenROAD flow |
 | startup_vocm_late | 0.9215 | 0.9215 | 1.092 | us | <= 20 | extraction |
 | saturation_margin | 104.8 | 118.8 | 130.6 | mV | >= 50 | extraction |
 | output_offset | -10.89 | -1.236 (mean, with mean -+ 3 sigma as min and max) | 8.417 | mV | -15 to 15 | extraction |
@@ -126,7 +130,7 @@ Every row of `signoff run signoff/fda.toml` of 2026-12-25, least, typical and gr
 
 The drawn cell has its own configuration, signoff/fda_stage1.toml: Magic's full DRC rules and the kit's KLayout deck find no error, LVS matches, its differential transconductance into stage-2 gates is 3.72 mS at worst (ss_hot, limit 3.0 mS), and both planted faults on it fail LVS. Its run ends in SIGNOFF PASS.
 
-The amplifier's run ends in SIGNOFF OPEN: every row that fails stands in signoff/pending, and those are the rows of the gain control logic and of the gain change that it sequences, which are the next part built. Only SIGNOFF PASS is signed off, so the amplifier is not yet. Every row at x2, x4 and x8 is met at the five corners. Two planted faults guard the gain step: every Miller capacitor segment drawn twice as large, which the refitted model's bandwidth row catches, and the x4 and x8 tap buffers swapped in fda_feedback, which gain_x8 catches. signoff/pending also holds three items of the project's own: the extraction's missing length-of-diffusion parameters (a 'tool:' row), the CM shift at full swing with that stress on the schematic, and fda_stage2, which is not drawn yet.
+The amplifier's run ends in SIGNOFF PASS: every locked row and every project row at x2, x4 and x8 is met at the five corners, and the gain control logic's rows (its testbench and reset test in Icarus, its slack, routing and GDS checks through the kit's stock OpenROAD flow) and the gain change with the logic acting in the transistor run are met too. Three planted faults are caught: every Miller capacitor segment drawn twice as large, which the refitted model's bandwidth row catches; the x4 and x8 tap buffers swapped in fda_feedback, which gain_x8 catches; and the old tap opened before the new one closes in the logic, which logic_bench catches. signoff/pending holds three items of the project's own, none of them a row that fails: the extraction's missing length-of-diffusion parameters (a 'tool:' row), the CM shift at full swing with that stress on the schematic, and fda_stage2, which is not drawn yet. The output CM deviation from vocm during a gain change is printed by the gain_step bench (49.3 mV at tt, 73.7 mV at ff_cold) and has no row yet: it comes from the charge of the off feedforward capacitors, whose switch network is the next part repaired.
 
 ## Running it
 
@@ -137,6 +141,6 @@ make sim      # every bench once at the typical corner: figures, and the rows no
 make check    # measurement tests, then signoff run on each configuration and the pending list
 ```
 
-Both first install the Python packages in requirements.txt with pip and run `make build`, which draws fda_stage1 (build/gds/fda_stage1.gds and doc/plots/fda_stage1_layout.png), compiles the Verilog-A model (build/model/fda_core.osdi) and reads the configurations. `make sim` prints each run's figures and every row that is not met at that corner. The decks take the gain code as `.param gain` (2, 4 or 8, 4 by default). `make sim` runs the benches that are built, so the rows of the gain control logic do not appear there, and it fails only when signoff cannot run a bench. `make check` is what CI runs, after .ci/run has installed make and patch with apt and requirements.txt with pip. On 8 cores the whole of .ci/run took 5 min 54 s on a clean clone of the design as it stands here, and `make sim` 4 min 34 s on another, with HOME set to an empty folder (Magic crashed in `make sim` with HOME unset). The amplifier's signoff run took 345 s in the run of the results table, of which the two planted faults took about 60 s, and the drawn cell's checks about 20 s in CI (DRC 9 s, LVS 5 s, its row 7 s). `make signoff` runs the amplifier's signoff alone, and `make CORNER=ss_hot sim` runs the benches at another corner. After `make signoff`, `make characteristics`, `make model-table` and `make results` write doc/characteristics.rst with this README's results table, doc/model.rst and doc/results.rst. The longer runs, whose results are kept in doc/, are `make crossings` (every bench at the 17 crossings and every gain code that a row holds, about 14 minutes), `make compare` (schematic against extraction), `make long-runs` (the model's long-record spectra, HD3 against amplitude and frequency, and HD2 under 30 mismatch refits, about 15 minutes, doc/long_runs.rst; `make model-spectra`, `make model-hd3` and `make model-hd2-mismatch` run one part each), `make pair-noise`, `make hd3-ss-hot` and `make plots`. The targets that plot (`make plots`, `make model-hd3` and `make long-runs`) install Matplotlib with pip first. `make settle-psrr` runs the settle bench at the five corners and the psrr bench over 30 mismatch samples at tt and without mismatch at the five corners, and writes doc/settling.rst and doc/supply_rejection.rst. `make load-range` runs the ac and stb_dm benches with 1 to 5 pF on each output at the five corners and writes doc/load_range.rst. `make output-range` runs the hd3 bench from 0.8 to 2 Vpp at the five corners and writes doc/output_range.rst.
+Both first install the Python packages in requirements.txt with pip and run `make build`, which draws fda_stage1 (build/gds/fda_stage1.gds and doc/plots/fda_stage1_layout.png), compiles the Verilog-A model (build/model/fda_core.osdi) and the gain control logic for Icarus (build/logic/fda_gain_control.vvp), and reads the configurations. `make sim` prints each run's figures and every row that is not met at that corner. The decks take the gain code as `.param gain` (2, 4 or 8, 4 by default). `make sim` fails only when signoff cannot run a bench. `make check` is what CI runs, after .ci/run has installed make and patch with apt and requirements.txt with pip and found the tools below. On 8 cores the whole of .ci/run took 5 min 54 s on a clean clone of the design as it stands here, and `make sim` 4 min 34 s on another, with HOME set to an empty folder (Magic crashed in `make sim` with HOME unset). The amplifier's signoff run took 8 min 7 s in the run of the results table (the gain_step bench about 48 s a corner), of which the three planted faults took about 100 s, and the drawn cell's checks about 20 s in CI (DRC 9 s, LVS 5 s, its row 7 s). `make signoff` runs the amplifier's signoff alone, and `make CORNER=ss_hot sim` runs the benches at another corner. `make flow` takes the gain control logic through the kit's stock OpenROAD flow on its own (about 75 s), with its GDS and reports under build/flow. After `make signoff`, `make characteristics`, `make model-table` and `make results` write doc/characteristics.rst with this README's results table, doc/model.rst and doc/results.rst. The longer runs, whose results are kept in doc/, are `make crossings` (every bench at the 17 crossings and every gain code that a row holds, about 14 minutes), `make compare` (schematic against extraction), `make long-runs` (the model's long-record spectra, HD3 against amplitude and frequency, and HD2 under 30 mismatch refits, about 15 minutes, doc/long_runs.rst; `make model-spectra`, `make model-hd3` and `make model-hd2-mismatch` run one part each), `make pair-noise`, `make hd3-ss-hot` and `make plots`. The targets that plot (`make plots`, `make model-hd3` and `make long-runs`) install Matplotlib with pip first. `make settle-psrr` runs the settle bench at the five corners and the psrr bench over 30 mismatch samples at tt and without mismatch at the five corners, and writes doc/settling.rst and doc/supply_rejection.rst. `make load-range` runs the ac and stb_dm benches with 1 to 5 pF on each output at the five corners and writes doc/load_range.rst. `make output-range` runs the hd3 bench from 0.8 to 2 Vpp at the five corners and writes doc/output_range.rst.
 
-The project needs ngspice 45 with the sky130A kit under $PDK_ROOT, OpenVAF for the model, Magic, Netgen and KLayout for the drawn cell, Python 3 with pip, through which the make targets install NumPy, pytest and the klayout module (requirements.txt) and Matplotlib for the plots, and `signoff`, the sign-off command installed on this machine. signoff runs the benches at each corner and mismatch sample, checks the drawn cell, holds every figure to the specification's limits and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs ngspice 45 with the sky130A kit under $PDK_ROOT, OpenVAF for the model, Magic, Netgen and KLayout for the drawn cell, Icarus Verilog 13 for the logic (also inside ngspice's d_cosim), the OpenROAD flow scripts under $FLOW_HOME with Yosys and OpenROAD for the logic's flow, Python 3 with pip, through which the make targets install NumPy, pytest and the klayout module (requirements.txt) and Matplotlib for the plots, and `signoff`, the sign-off command installed on this machine. signoff runs the benches at each corner and mismatch sample, checks the drawn cell, holds every figure to the specification's limits and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
