@@ -31,15 +31,7 @@ module fda_gain_control_tb;
   logic [2:0] tap_on;
   logic cc_on, code_error, busy;
 
-  fda_gain_control #(.STEP_CYCLES(STEP_CYCLES)) dut (
-      .clk(clk),
-      .rst_n(rst_n),
-      .gain_code(gain_code),
-      .tap_on(tap_on),
-      .cc_on(cc_on),
-      .code_error(code_error),
-      .busy(busy)
-  );
+  fda_gain_control #(.STEP_CYCLES(STEP_CYCLES)) dut (.*);
 
   always #(PERIOD / 2) clk = ~clk;
 
