@@ -46,28 +46,19 @@ def windows(time, changes, span):
 
 def settling_time(time, vout, change, stop, fraction, span):
     """Time from change until vout stays within fraction of its new level, the mean over the last span to stop."""
-    time, vout = axis.time_record(time, vout, "vout")
     if not 0 < fraction < 1:
         raise MeasureError(f"the settling fraction must lie between 0 and 1, got {fraction}")
-    if not span > 0:
-        raise MeasureError(f"the averaging span must be positive, got {span}")
-    if not time[0] <= change - span:
-        raise MeasureError(f"the change at {change:g} s leaves no {span:g} s of record before it")
-    if not change + span < stop <= time[-1]:
-        raise MeasureError(f"the window {change:g} to {stop:g} s does not fit the record and the span {span:g} s")
-
-    before = transient.window_mean(time, vout, change - span, change)
-    after = transient.window_mean(time, vout, stop - span, stop)
+    found = step.levels(time, vout, change, stop, span)
     # a level lost in the rounding of the old one is zero
-    if not abs(after) > 1e-9 * abs(before):
+    if not abs(found.final) > 1e-9 * abs(found.initial):
         raise MeasureError(f"the output settles to 0 V after the change at {change:g} s, so it has no band")
-    band = fraction * abs(after)
-    if abs(after - before) <= band:
-        raise MeasureError(f"the output moves from {before:.6g} to {after:.6g} V at {change:g} s, "
+    band = fraction * abs(found.final)
+    if abs(found.step) <= band:
+        raise MeasureError(f"the output moves from {found.initial:.6g} to {found.final:.6g} V at {change:g} s, "
                            f"inside its own band of {band:.3g} V, so the gain did not change")
 
     grid, values = step.window(time, vout, change, stop)
-    settled = transient.settling_time(grid, values - after, band, stop)
+    settled = transient.settling_time(grid, values - found.final, band, stop)
     if settled > stop - span:
         raise MeasureError(f"the change at {change:g} s settles at {settled:.6g} s, inside the new level's span; "
                            "lengthen the window")
