@@ -22,7 +22,8 @@ Icmc cmc 0 60u
 * Every node of it that stage 1 reaches is held, so it adds no AC to the ammeters.
 Voutp outp 0 0.9
 Voutn outn 0 0.9
-Xload o1p o1n outp outn nb vdd vdd 0 fda_stage2
+Vocm vocm 0 0.9
+Xload o1p o1n outp outn vocm nb vdd vdd 0 fda_stage2
 
 * stage-1 outputs held at the level of a stage-2 device carrying its 400 uA
 * The 0 V sources are the ammeters of the short-circuit output current.

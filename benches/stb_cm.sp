@@ -19,7 +19,7 @@ Xpins tap_on2 tap_on1 tap_on0 cc_on 0 fda_pins gain={gain}
 * and the stage-1 load gates (cmcx)
 Xbias ibias nb nbias pbias vdd 0 fda_bias
 Xstage1 inp inn o1p o1n nbias cmcx pbias vdd 0 fda_stage1
-Xstage2 o1p o1n outp outn nb cc_on vdd 0 fda_stage2
+Xstage2 o1p o1n outp outn vocm nb cc_on vdd 0 fda_stage2
 Xcmfb outp outn vocm cmcy nbias cc_on vdd 0 fda_cmfb
 Xwires cmcy outp outn 0 fda_core_wires
 Xroutes inp inn o1p o1n 0 fda_core_routes

@@ -80,6 +80,12 @@ XSM dm en cmc vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=23.2
 XTM dm enb sink vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=2.9 pd=23.2 ps=23.2
 XMSN sink sink vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 nf=2 ad=2.03 as=2.03 pd=16.6 ps=16.6
 
+* keep-alive currents, about 1 uA
+* With the section on, the spill and sink diodes carry nothing, and their gates
+* sat where leakage and gmin put them. A trickle keeps each diode conducting.
+XKP spill nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKN sink cmf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.35 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * gate buffer
 XN1 enb cc_on vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XP1 enb cc_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

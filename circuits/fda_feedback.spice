@@ -10,15 +10,15 @@ XSN vin t8n t4n t2n outn vss fda_feedback_string
 
 * Kelvin switches, tap to op amp input
 * They carry the op amp's input current alone, so their resistance never enters
-* the gain. In an isolated p-well with the body on the op amp side, 50/0.15 is
-* 240 Ohm or less at ss and fs, 1.71 V, -20 C, which with the 3 pF at the op amp
-* input puts the pole at 220 MHz, ten times the DM crossover.
-XK8P t8p g8p inn inn sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=7.25 pd=55.8 ps=55.8
-XK4P t4p g4p inn inn sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=7.25 pd=55.8 ps=55.8
-XK2P t2p g2p inn inn sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=7.25 pd=55.8 ps=55.8
-XK8N t8n g8n inp inp sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=7.25 pd=55.8 ps=55.8
-XK4N t4n g4n inp inp sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=7.25 pd=55.8 ps=55.8
-XK2N t2n g2n inp inp sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=7.25 pd=55.8 ps=55.8
+* the gain. In an isolated p-well on the op amp side, 50/0.15 is 240 Ohm or less
+* at ss and fs, 1.71 V, -20 C, which with the 3 pF at the op amp input puts the
+* pole at 220 MHz, ten times the DM crossover.
+XK8P t8p g8p inn k8p sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=7.25 pd=55.8 ps=55.8
+XK4P t4p g4p inn k4p sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=7.25 pd=55.8 ps=55.8
+XK2P t2p g2p inn k2p sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=7.25 pd=55.8 ps=55.8
+XK8N t8n g8n inp k8n sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=7.25 pd=55.8 ps=55.8
+XK4N t4n g4n inp k4n sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=7.25 pd=55.8 ps=55.8
+XK2N t2n g2n inp k2n sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=7.25 as=7.25 pd=55.8 ps=55.8
 
 * feedforward capacitors, one a tap, switched with it
 * Cf across the feedback part of the string cancels the pole that the op amp's
@@ -32,31 +32,52 @@ XCF8N outn c8n sky130_fd_pr__cap_mim_m3_1 w=9.2 l=9.2
 XCF4N outn c4n sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 XCF2N outn c2n sky130_fd_pr__cap_mim_m3_1 w=17.8 l=17.8
 
-* Cf switches, in the same p-well
+* Cf switches, in the tap's well
 * 10/0.15 is 1 kOhm at the slow cold corners, 0.6 ns with the largest Cf.
-XQ8P c8p g8p inn inn sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=11.6 ps=11.6
-XQ4P c4p g4p inn inn sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=11.6 ps=11.6
-XQ2P c2p g2p inn inn sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=11.6 ps=11.6
-XQ8N c8n g8n inp inp sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=11.6 ps=11.6
-XQ4N c4n g4n inp inp sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=11.6 ps=11.6
-XQ2N c2n g2n inp inp sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=11.6 ps=11.6
+XQ8P c8p g8p inn k8p sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=11.6 ps=11.6
+XQ4P c4p g4p inn k4p sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=11.6 ps=11.6
+XQ2P c2p g2p inn k2p sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=11.6 ps=11.6
+XQ8N c8n g8n inp k8n sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=11.6 ps=11.6
+XQ4N c4n g4n inp k4n sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=11.6 ps=11.6
+XQ2N c2n g2n inp k2n sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=1.45 pd=11.6 ps=11.6
 
-* leakers, an off PMOS on each Cf plate
-* An off Cf's switch-side plate floats and follows the output. Resting near the
-* op amp input level, a falling output forward-biased its junction into the
-* p-well, which is the op amp input, and the settle bench at ss_hot took 341 ns
-* to settle to 0.01%. The leakage of a PMOS held off lifts the plate to vdd over
-* milliseconds, so the junction stays reverse-biased at any swing. A keeper that
-* conducts instead let the plate relax within the settling window, and the tail
-* came back at every corner.
-XL8P c8p vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XL4P c4p vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XL2P c2p vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XL8N c8n vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XL4N c4n vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XL2N c2n vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* tap wells, on the op amp input while on and on vss while off
+* An off tap's string node swings against the summing node, and an off Cf plate
+* follows the output, so a well left on the summing node would forward-bias
+* their junctions.
+XW8P k8p g8p inn k8p sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XW4P k4p g4p inn k4p sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XW2P k2p g2p inn k2p sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XW8N k8n g8n inp k8n sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XW4N k4n g4n inp k4n sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XW2N k2n g2n inp k2n sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XZ8P k8p g8pb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XZ4P k4p g4pb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XZ2P k2p g2pb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XZ8N k8n g8nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XZ4N k4n g4nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XZ2N k2n g2nb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* isolated p-well of a side, 27 x 8 um inside a 30 x 11 um deep n-well at vdd
+* off Cf shorted to its output
+* An off plate follows the output through a small transmission gate, so the
+* capacitor holds no charge and loads nothing. Closing it takes only the charge
+* of the output's signal and of vocm against the summing-node level. A plate
+* left to leakage sat where gmin put it, and closing the tap dumped its charge
+* into both summing nodes.
+XS8P c8p g8pb outp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS4P c4p g4pb outp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS2P c2p g2pb outp vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS8N c8n g8nb outn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS4N c4n g4nb outn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS2N c2n g2nb outn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT8P c8p g8p outp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT4P c4p g4p outp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT2P c2p g2p outp vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT8N c8n g8n outn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT4N c4n g4n outn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XT2N c2n g2n outn vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* tap wells, 10 x 8 um, three to a 34 x 11 um deep n-well at vdd a side
 * The junctions are capacitors with the kit's diode_pw2dn and diode_ps2dn
 * parameters at their reverse bias, and move with the corner as those do. The
 * kit's diode instances themselves sent the operating-point search to NaN.
@@ -64,18 +85,22 @@ XL2N c2n vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 .param cpw_perim = {3.743e-16*sw_func_pw_dnw_cj*pow(1+(vdd-0.9)/0.5348, -0.23357)}
 .param cdw_area = {sw_dnw_sub_cj*1e-12*pow(1+vdd/0.5348, -0.49)}
 .param cdw_perim = {8.1664e-16*sw_func_dnw_sub_cj*pow(1+vdd/0.5348, -0.20024)}
-CWP inn vdd {216*cpw_area + 70*cpw_perim}
-CWN inp vdd {216*cpw_area + 70*cpw_perim}
-CDP vdd vss {330*cdw_area + 82*cdw_perim}
-CDN vdd vss {330*cdw_area + 82*cdw_perim}
+CW8P k8p vdd {80*cpw_area + 36*cpw_perim}
+CW4P k4p vdd {80*cpw_area + 36*cpw_perim}
+CW2P k2p vdd {80*cpw_area + 36*cpw_perim}
+CW8N k8n vdd {80*cpw_area + 36*cpw_perim}
+CW4N k4n vdd {80*cpw_area + 36*cpw_perim}
+CW2N k2n vdd {80*cpw_area + 36*cpw_perim}
+CDP vdd vss {374*cdw_area + 90*cdw_perim}
+CDN vdd vss {374*cdw_area + 90*cdw_perim}
 
 * gate buffers, one a tap and side, so both halves switch alike
-XB8P tap_on2 g8p vdd vss fda_feedback_buffer
-XB4P tap_on1 g4p vdd vss fda_feedback_buffer
-XB2P tap_on0 g2p vdd vss fda_feedback_buffer
-XB8N tap_on2 g8n vdd vss fda_feedback_buffer
-XB4N tap_on1 g4n vdd vss fda_feedback_buffer
-XB2N tap_on0 g2n vdd vss fda_feedback_buffer
+XB8P tap_on2 g8pb g8p vdd vss fda_feedback_buffer
+XB4P tap_on1 g4pb g4p vdd vss fda_feedback_buffer
+XB2P tap_on0 g2pb g2p vdd vss fda_feedback_buffer
+XB8N tap_on2 g8nb g8n vdd vss fda_feedback_buffer
+XB4N tap_on1 g4nb g4n vdd vss fda_feedback_buffer
+XB2N tap_on0 g2nb g2n vdd vss fda_feedback_buffer
 
 .ends fda_feedback
 
@@ -113,11 +138,11 @@ XR5 m4 m5 vss sky130_fd_pr__res_high_po w=2.85 l=3.711
 XR6 m5 b vss sky130_fd_pr__res_high_po w=2.85 l=3.711
 .ends fda_feedback_six
 
-* two-inverter gate buffer
+* two-inverter gate buffer, both phases out
 * The second inverter swings a switch gate of 0.15 pF in about 1 ns.
-.subckt fda_feedback_buffer in out vdd vss
-XN1 inb in vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XP1 inb in vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.subckt fda_feedback_buffer in inb out vdd vss
+XN1 inb in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XP1 inb in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XN2 out inb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP2 out inb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends fda_feedback_buffer

@@ -108,6 +108,18 @@ def test_row_at_a_gain_code_and_several_vocm_takes_the_middle_at_tt():
     assert characteristics.spread(limit("settled_cm_error_x8"), row) == (0.5, 0.5, 5.7, "tt")
 
 
+def test_row_over_every_gain_code_takes_tt_at_x4():
+    row = figures(("tt gain=2", 0.13), ("tt gain=4", 0.0), ("tt gain=8", 0.11), ("ss_cold gain=4", 1.19))
+    assert characteristics.spread(limit("switch_gmin_shift"), row) == (0.0, 0.0, 1.19, "tt")
+
+
+def test_row_sweeping_vocm_without_the_middle_takes_its_worst_at_tt():
+    row = figures(("tt gain=4 vocm=0.8", 0.8), ("tt gain=4 vocm=1.0", 1.0), ("tt gain=2 vocm=1.0", 1.2),
+                  ("ss_cold gain=4 vocm=1.0", 4.1))
+    junctions = values.Limit("switch_junction_forward", "junctions.forward_mv", None, 50.0, "mV", False, 0, "", [])
+    assert characteristics.spread(junctions, row) == (0.8, 1.0, 4.1, "tt, worst of its sweep")
+
+
 def test_row_at_a_gain_code_with_no_tt_figure_is_refused():
     with pytest.raises(values.ValuesError):
         characteristics.spread(limit("bandwidth_x8"), figures(("tt vocm=0.8", 1.0), ("ss_hot gain=8", 16.3)))

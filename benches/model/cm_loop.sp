@@ -18,7 +18,7 @@ CLN outn 0 2p
 * stage-1 load gates (cmcx); the outputs see the feedback network as they do in use
 Xbias ibias nb nbias pbias vdd 0 fda_bias
 Xstage1 inp inn o1p o1n nbias cmcx pbias vdd 0 fda_stage1
-Xstage2 o1p o1n outp outn nb cc_on vdd 0 fda_stage2
+Xstage2 o1p o1n outp outn vocm nb cc_on vdd 0 fda_stage2
 Xcmfb outp outn vocm cmcy nbias cc_on vdd 0 fda_cmfb
 Xwires cmcy outp outn 0 fda_core_wires
 Xroutes inp inn o1p o1n 0 fda_core_routes
