@@ -45,6 +45,12 @@ def typical_place(where):
     return corner == "tt" and conditions in ([], ["vocm=0.9"])
 
 
+def specified_gain(where):
+    """Whether a place is at x4, the specification's stage, or names no gain code."""
+    gains = [condition.split("=", 1)[1] for condition in where.split()[1:] if condition.startswith("gain=")]
+    return all(float(gain) == 4 for gain in gains)
+
+
 def spread(limit, figures):
     """Least, typical and greatest of a row, and the words for its typical value."""
     numbers = [figure.value for figure in figures]
@@ -53,6 +59,16 @@ def spread(limit, figures):
     if limit.samples:
         return min(numbers), statistics.median(numbers), max(numbers), f"median of {len(numbers)} samples"
     typical = [figure.value for figure in figures if typical_place(figure.where)]
+    if len(typical) > 1:
+        # a row over every gain code is typical at x4
+        typical = [figure.value for figure in figures
+                   if typical_place(figure.where) and specified_gain(figure.where)]
+    sweeps_vocm = all(any(condition.startswith("vocm=") for condition in figure.where.split()) for figure in figures)
+    if not typical and sweeps_vocm:
+        # a row that sweeps vocm without 0.9 V is typical at its worst point at tt and x4
+        swept = [figure for figure in figures if figure.where.split()[0] == "tt" and specified_gain(figure.where)]
+        if swept:
+            return min(numbers), values.worst(swept, limit).value, max(numbers), "tt, worst of its sweep"
     if len(typical) != 1:
         raise values.ValuesError(f"row {limit.name} has no single figure at tt")
     return min(numbers), typical[0], max(numbers), "tt"

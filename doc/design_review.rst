@@ -165,8 +165,8 @@ The design plan was reviewed twice by reading it against the requirements, the f
    * - 31
      - An off Miller segment's switch-side plate floats and follows the output, and switching it on dumps up to 1.5 pC onto the stage-1 output.
      - minor
-     - A weak NMOS (0.42/4 um) across each segment switch, on while the segment is off, holds the plate at the stage-1 output level. An off Cf's plate is the same kind of node, and a falling output forward-biased its junction into the op amp input, so an off PMOS leaks those plates up to vdd instead (doc/failures.rst).
-     - settling_001, 145.2 ns at ss_hot (settle, run); dm_phase_margin_x8 with the keepers in, 63.5 degrees at ss_cold_rc_low (stb_dm, run). The charge at a code change is for the gain_step bench, which comes with the logic.
+     - First a weak NMOS (0.42/4 um) across each segment switch held the plate, and an off PMOS leaked each off Cf plate up to vdd. Both left a node to leakage and were replaced (rows 34 to 36): the segment is now switched at both plates, and an off Cf is shorted to its output.
+     - As rows 34 and 36.
    * - 32
      - 40/0.15 tap switches give 252 to 285 Ohm at ss and fs, -20 C, against a 270 Ohm budget that also left out the switches' own 0.3 pF.
      - minor
@@ -180,25 +180,25 @@ The design plan was reviewed twice by reading it against the requirements, the f
    * - 34
      - An off tap's Cf plate (c2p, c8p and their mirrors in fda_feedback) is held only by an off PMOS's leakage, so ngspice's gmin sets its level at the cold corners (1.308 V at ss_cold_rc_low with gmin 1e-12, 1.708 V with 1e-16), and in silicon it creeps to vdd. Closing the tap dumps that charge into both summing nodes: the output CM dips 47.9 mV at tt, 70.6 mV at ff_cold and 89.3 mV with the plates at vdd, and the differential output overshoots by 13 to 46 mV.
      - serious
-     - Open. Every node of the switch network is to be held at a defined level through a conducting device in both states, so that no level is set by leakage or gmin and an off capacitor reconnects with no stored charge. This is the repair of the switch network, the next part built.
-     - The gain_step bench prints the largest CM deviation during a change as cm_deviation_mv, with no row until the repair: 49.3 mV at tt and 73.7 mV at ff_cold, both when the x2 tap closes in the change from x8, and 20.4 to 27.8 mV at the ss corners (``signoff sim signoff/fda.toml gain_step`` at the five corners, logic acting). The CM excursion row and the operating point at two gmin values come with the repair.
+     - Done. An off Cf is shorted to its own output through a small transmission gate, so it holds no charge and loads nothing, and each tap's two switches sit in a p-well that is on the op amp input while the tap is on and on vss while it is off. Every other node of the three switch networks is also set through a conducting device in both states (doc/failures.rst).
+     - gain_change_cm (gain_step bench, logic acting, run): 18.5 to 26.0 mV over the five corners, against 50 mV. switch_gmin_shift (op_gmin bench, run): no node moves more than 1.19 mV between gmin 1e-12 and 1e-15 at any code and corner, against 10 mV. Five of those fifteen runs reach the 1e-15 point only through ngspice's transient fallback, which signoff notes.
    * - 35
      - A plate just released at a code change sits at the summing-node level. A falling 0.4 V step a side then takes it to 0.49 V and forward-biases the switch junctions into the summing node (40 nA at ss_hot). The x4 step then does not settle to 0.01% within 4 us at ss_hot, against 143.5 ns from the operating point, and after an x2 to x4 change the settle bench reads 148.1 ns against 150.
      - serious
-     - Open, with the same repair as row 34.
-     - Not run yet: the settle bench after a code change at every corner comes with the repair of the switch network.
+     - Done with row 34. A released plate is shorted to the output at once, and its switch's junctions sit in a well at vss.
+     - settling_after_change (settle_change bench, run): the steps taken from 100 ns after the x2 tap is released in a change from x2 to x4 settle to 0.01% in 111.5 to 146.2 ns over the five corners, against 111.5 to 146.1 ns from the operating point at x4 (settling_001).
    * - 36
      - At x8 the weak keeper (0.42/4 um, 67 to 158 kOhm) sits in series with the off 2.04 pF segment and makes a doublet at 0.38 to 1.2 MHz. 0.01% settling of the 0.8 V step then takes 755 ns at ff_cold, 1100 ns at ss_cold and 1998 ns at ss_hot, against 112 to 145 ns at x4. Without the keeper the floating plate forward-biases the segment switch's well at ss_hot (742 ns). stb_dm cannot see a doublet two decades below the crossover.
      - serious
-     - Open. No resistive element is to sit in series with an off segment, and its plate is to be held hard at a defined level with every junction reverse-biased at any swing.
-     - Not run yet: the settle bench at x2 and x8 with project rows at 150 ns at every corner comes with the repair of the switch network.
+     - Done. The segment is switched at both plates and its off plates are held at a replica of the stage-1 output level and at vocm through 50 kOhm and 1 pF, so nothing resistive sits in series with it and it loads neither o1 nor the output. The wells of its switches follow the switched node while on and go to the rails while off, and the junctions bench finds no switch-network junction forward-biased by more than 4.1 mV at 1.6 Vpp (switch_junction_forward, run). The keeper had also set HD3 at x8: its nonlinear current reached the stage-1 output (-79.7 dBc at ss_hot with it and -90.6 dBc with it taken out, hd3 bench).
+     - settling_001_x2 and settling_001_x8 (settle bench with 2 us holds, run): 87.8 to 123.5 ns and 86.2 to 114.9 ns over the five corners, each step 0.8 V at the output. hd3_x8 (run): -91.6 dBc at worst (ss_hot).
    * - 37
      - The switches cost 3 degrees of DM margin at x4 (61.1 degrees at ss_cold_rc_low, 64.25 before them), and 60 degrees now holds only up to 2 pF of load (3.5 pF before). Drawing fda_stage2 adds routing capacitance on o1 and the outputs, so its extraction is likely to miss dm_phase_margin.
      - serious
-     - Open. The margin is to be restored to 62 degrees or more at every code and corner before fda_stage2 is drawn.
-     - Not run yet: dm_phase_margin at x2, x4 and x8 and ``make load-range`` after that repair.
+     - Done. With nothing resistive in series with an off segment, the fixed part's nulling resistor went from 1.06 to 1.38 kOhm and the segment's from 1.23 to 1.05 kOhm, to which its two switches add about 300 Ohm.
+     - dm_phase_margin at x2, x4 and x8 (stb_dm, run): 67.7, 63.6 and 65.0 degrees at ss_cold_rc_low, the least of each code over the corners. ``make load-range`` at x4: 60 degrees holds up to 3 pF on each output (59.97 degrees at 3.5 pF, ss_cold_rc_low). power (tran, run): 2.65 mW at tt, against 3 mW.
    * - 38
      - cc_on's edges kick cmc by -50 and +35 mV through the CMFB section's switches (output CM -22 to -29 mV and +7 to +17 mV). By reading, the section's buffer leaves da, db and dm floating for about 1 ns when cc_on rises.
      - minor
-     - Open. None is needed while the CM excursion row holds, and that row comes with the repair of the switch network.
-     - Seen in the same gain_step runs, read in the 150 ns after each cc_on edge: the output CM dips 15.8 to 32.4 mV when cc_on falls and rises 7.6 to 13.7 mV when it rises, over the five corners. The CM excursion row comes with the repair of the switch network.
+     - Left as it is, because the CM excursion row holds with room.
+     - gain_change_cm (gain_step bench, run), as row 34. Read from the same gain_step records, the output CM moves by 18.5 to 26.0 mV within 150 ns of cc_on falling and by 13.2 to 20.3 mV within 150 ns of it rising, over the five corners, and the falling edge gives the largest departure of every run.

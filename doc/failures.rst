@@ -180,3 +180,24 @@ A met3 area error at a pin of the hardened logic
 The first run of the kit's stock flow on the gain control logic routed with no violation, and its setup and hold slack were 13.52 and 0.14 ns. The kit's KLayout deck (sky130A_mr.drc, front end, back end and off-grid) still found one error in its GDS, m3.6 at the tap_on[2] pin: the routed met3 stub was under the 0.24 um2 minimum area. The flow places the pins on the side edges on met3, and the GDS carries each pin box on the pin layer only, so the stub that the router counted together with the pin box stood alone in the GDS and ended about 0.58 um short of the edge.
 
 Fix: the pins go on the top and bottom edges only (``PLACE_PINS_ARGS = -exclude left:* -exclude right:*`` in flow/config.mk), on met2, whose stubs clear its minimum area. The deck then finds no error (``signoff sim signoff/fda.toml flow --corner tt``, gds_drc_errors = 0), and the flow bench runs the deck on every GDS it builds.
+
+Switch networks held by leakage
+-------------------------------
+
+The gain step as first built left several nodes of its switch networks to leakage: the plate of an off Cf (lifted towards vdd by an off PMOS), the switch-side plate of the off Miller segment (held through a weak 0.42/4 um keeper), and, with the CMFB section on, the gates of its spill and sink diodes, which then carried no current. From the operating point every row held, but the states that a part reaches in use broke it. Closing a tap dumped the off plate's charge into both summing nodes, and the output common mode left vocm by 49.3 mV at tt and 73.7 mV at ff_cold in the gain_step bench. A plate just released sat at the summing-node level, and a falling step forward-biased its junction into the summing node. The keeper made a doublet with the off segment that stretched 0.01% settling at x8 to 755 to 1998 ns, and its nonlinear resistance drew a signal current from the output into the stage-1 output: the hd3 bench at ss_hot and x8 read -79.7 dBc with it and -90.6 dBc with the keeper taken out. The op_gmin bench, added with the fix, found the spill node 277 mV apart between gmin 1e-12 and 1e-15 at tt, x2 and x4.
+
+Three attempts failed on the way.
+
+- Transmission gates with their bodies on the rails, for the Cf switches and for the output side of the Miller segment. At 0.9 V, ss, 1.71 V and -20 C a 20/0.15 and 40/0.15 um pair is 4.2 kOhm, and the same pair with each body on its own source is 400 Ohm (a DC sweep of the two pairs alone). With the rail bodies the Cf lost its effect: stb_dm read 38.6 degrees at x2 and 56.5 at x4 at ss_cold_rc_low.
+- Holding the off segment's o1-side plate at a level while its other plate stayed on the output. That hangs 2.04 pF from each output at x8, and stb_dm read 56.2 degrees there at ss_cold_rc_low.
+- Holding the off segment's output plate on the vocm pin. When cc_on fell, the holds' switching charge moved the pin by 0.21 V for about 1 ns through the ADC reference's 1 kOhm, and the gain_step bench read 215 mV of CM deviation at tt, nearly all of it on vocm.
+
+Fix: every node of the three switch networks is set through a conducting device in both states of its switch, and every junction sits at zero or reverse bias at any swing.
+
+- An off Cf is shorted to its own output through a small transmission gate, so it holds no charge and loads nothing. The tap's Kelvin switch and Cf switch share an isolated p-well that a 1 um NMOS ties to the op amp input while the tap is on, and another ties to vss while it is off.
+- The Miller segment is switched at both plates. On the o1 side the NMOS switch stays, in a well tied to its resistor side while on and to vss while off. On the output side an NMOS in an isolated p-well sits beside a PMOS in an n-well of its own. While on, both wells follow the plate through small devices, so the 40/0.15 and 80/0.15 um pair stays under about 300 Ohm over the swing, and while off they go to vss and vdd. The off plates are held at a replica of the stage-1 output level and at vocm through 50 kOhm and 1 pF, so the segment reconnects with its on-state charge apart from the signal.
+- The CMFB's spill and sink diodes each carry about 1 uA.
+
+With nothing resistive left in series with an off segment, the nulling resistor of the fixed Miller part went from 1.06 to 1.38 kOhm, which brought the DM margin to 63.6 degrees or more at every code and corner. The op_gmin bench now moves no node by more than 2.7 mV, and the other figures are in the datasheet.
+
+The op_gmin bench has a limit of its own. While the feedback's gate buffers were rewired, their inverted outputs were left unconnected for one run, so the well pulls and the shorting gates' NMOS sat at 0.38 V where gmin put them. Those gates moved only 2.4 mV between the two gmin values, under the row's 10 mV, because a gate has no junction and gmin reaches it only through the devices around it. The bench names the node that moved most in its log, and that name showed the fault.

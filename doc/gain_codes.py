@@ -24,6 +24,7 @@ FIGURES = [
     ("noise at the source", {"x2": "noise_x2", "x4": "noise", "x8": "noise_x8"}),
     ("HD3, 0.8 Vpp at 1 MHz", {"x2": "hd3_x2", "x4": "hd3", "x8": "hd3_x8"}),
     ("settled CM error", {"x2": "settled_cm_error_x2", "x4": "settled_cm_error", "x8": "settled_cm_error_x8"}),
+    ("0.01% settling, 0.8 V step", {"x2": "settling_001_x2", "x4": "settling_001", "x8": "settling_001_x8"}),
 ]
 
 

@@ -35,9 +35,9 @@ vip (50 Ohm) ---+                                                       |
 | fda_core | circuits/fda_core.spice | the four op amp blocks, and the estimated wire loads outside the drawn cell (circuits/fda_core_wires.spice) |
 | fda_bias | circuits/fda_bias.spice | reference from the 20 uA pin, cascoded PMOS reference and copies, tail reference current, fixed-share diode |
 | fda_stage1 | circuits/fda_stage1.spice, layout/fda_stage1.py | NMOS pair, two neutralizers, tail with its input-tracking replicas, fixed and CMFB PMOS loads; drawn |
-| fda_stage2 | circuits/fda_stage2.spice | PMOS common source, NMOS sinks, per side a fixed 2.56 pF Miller capacitor and a 2.04 pF segment switched off at x8, each with its own Rz |
-| fda_cmfb | circuits/fda_cmfb.spice | level shifters on outp, outn and vocm, two degenerated NMOS pairs, boosted PMOS diode onto cmc, a section switched off at x8 |
-| fda_feedback | circuits/fda_feedback.spice | a res_high_po string of 45 equal legs a side, Kelvin tap switches in isolated p-wells, a switched MIM Cf a tap, gate buffers |
+| fda_stage2 | circuits/fda_stage2.spice | PMOS common source, NMOS sinks, per side a fixed 2.56 pF Miller capacitor and a 2.04 pF segment switched off at x8 at both plates, each with its own Rz; the off plates held at a replica of the stage-1 output level and at vocm through a filter |
+| fda_cmfb | circuits/fda_cmfb.spice | level shifters on outp, outn and vocm, two degenerated NMOS pairs, boosted PMOS diode onto cmc, a section switched off at x8 whose idle diodes carry a trickle |
+| fda_feedback | circuits/fda_feedback.spice | a res_high_po string of 45 equal legs a side, Kelvin tap switches in isolated p-wells on the op amp input or on vss, a switched MIM Cf a tap, shorted to its output while off, gate buffers |
 | fda_core model | model/fda_core.va | Verilog-A macromodel of fda_core at x4, fitted per corner by the model bench (benches/model.py) |
 | fda_gain_control | rtl/fda_gain_control.sv, flow/ | gain control logic: Gray-coded pins through a two-flop synchroniser, make-before-break tap steps, cc_on ordered by beta; hardened by the kit's stock OpenROAD flow |
 
@@ -73,64 +73,70 @@ Every row of `signoff run signoff/fda.toml` of 2026-12-25, least, typical and gr
 |---|---|---|---|---|---|---|
 | gain_tt | 3.979 | 3.979 | 3.979 | V/V | 3.92 to 4.08 | extraction |
 | gain | 3.969 | 3.979 | 3.985 | V/V | 3.92 to 4.08 | extraction |
-| bandwidth | 12.91 | 17.3 | 23 | MHz | >= 10 | extraction |
-| dm_phase_margin | 61.13 | 68.28 | 74.88 | deg | >= 60 | extraction |
-| cm_phase_margin | 59.41 | 65.68 | 71.31 | deg | >= 55 | extraction |
-| startup | 1.058 | 1.152 | 1.368 | us | <= 20 | extraction |
-| hd3 | -103.3 | -100.4 | -95.66 | dBc | <= -50 | extraction |
-| hd3_stretch | -103.3 | -100.4 | -95.66 | dBc | <= -60 (stretch) | extraction |
+| bandwidth | 12.8 | 17.2 | 22.96 | MHz | >= 10 | extraction |
+| dm_phase_margin | 63.6 | 70.33 | 78.53 | deg | >= 60 | extraction |
+| cm_phase_margin | 62.23 | 67.72 | 74.45 | deg | >= 55 | extraction |
+| startup | 1.06 | 1.152 | 1.371 | us | <= 20 | extraction |
+| hd3 | -104.1 | -100.9 | -95.64 | dBc | <= -50 | extraction |
+| hd3_stretch | -104.1 | -100.9 | -95.64 | dBc | <= -60 (stretch) | extraction |
 | noise | 13.54 | 15.9 | 18.72 | nV/rtHz | <= 20 | extraction |
-| cm_to_dm | -70.23 | -53.28 (median of 30 samples) | -45.1 | dB | <= -30 | extraction |
+| cm_to_dm | -70.24 | -52.18 (median of 30 samples) | -42.79 | dB | <= -30 | extraction |
 | cin_ratio | 0.2054 | 0.2054 | 0.2054 |  | <= 0.5 | extraction |
-| power | 2.611 | 2.611 | 2.611 | mW | <= 3 | extraction |
-| model_agreement | 0.1214 | 0.1477 | 0.2451 | % | <= 10 | model and extraction |
+| power | 2.655 | 2.655 | 2.655 | mW | <= 3 | extraction |
+| model_agreement | 0.1444 | 0.1645 | 0.2302 | % | <= 10 | model and extraction |
 | gain_x2 | 1.99 | 1.993 | 1.995 | V/V | 1.96 to 2.04 | extraction |
-| gain_x8 | 7.891 | 7.924 | 7.947 | V/V | 7.84 to 8.16 | extraction |
-| dm_phase_margin_x2 | 63.89 | 73.93 | 79.95 | deg | >= 60 | extraction |
-| dm_phase_margin_x8 | 63.53 | 70.63 | 77.11 | deg | >= 60 | extraction |
-| cm_phase_margin_x2 | 59.44 | 65.46 | 70.89 | deg | >= 55 | extraction |
-| cm_phase_margin_x8 | 63.45 | 70.45 | 77.27 | deg | >= 55 | extraction |
-| gain_change | 0.7026 | 0.7176 | 0.7176 | us | <= 2 | extraction, with the RTL in Icarus |
+| gain_x8 | 7.892 | 7.927 | 7.95 | V/V | 7.84 to 8.16 | extraction |
+| dm_phase_margin_x2 | 67.68 | 77.05 | 85.24 | deg | >= 60 | extraction |
+| dm_phase_margin_x8 | 64.98 | 73.59 | 80.99 | deg | >= 60 | extraction |
+| cm_phase_margin_x2 | 62.2 | 67.43 | 73.89 | deg | >= 55 | extraction |
+| cm_phase_margin_x8 | 66.97 | 74.83 | 82.15 | deg | >= 55 | extraction |
+| gain_change | 0.7032 | 0.7178 | 0.7178 | us | <= 2 | extraction, with the RTL in Icarus |
 | logic_bench | 0 | 0 | 0 |  | <= 0 | RTL in Icarus |
 | logic_reset | 0 | 0 | 0 |  | <= 0 | RTL in Icarus |
 | logic_setup_slack | 13.55 | 13.55 | 13.55 | ns | >= 0 | stock OpenROAD flow |
 | logic_hold_slack | 0.1418 | 0.1418 | 0.1418 | ns | >= 0 | stock OpenROAD flow |
 | logic_route | 0 | 0 | 0 |  | <= 0 | stock OpenROAD flow |
-| gain_change_out_low | 0.6417 | 0.6595 | 0.6864 | V | >= 0.3 | extraction, with the RTL in Icarus |
-| gain_change_out_high | 1.109 | 1.109 | 1.115 | V | <= 1.5 | extraction, with the RTL in Icarus |
+| gain_change_out_low | 0.6815 | 0.6869 | 0.6913 | V | >= 0.3 | extraction, with the RTL in Icarus |
+| gain_change_out_high | 1.11 | 1.12 | 1.122 | V | <= 1.5 | extraction, with the RTL in Icarus |
 | logic_gds_drc | 0 | 0 | 0 |  | <= 0 | stock OpenROAD flow |
-| startup_vocm_late | 0.9215 | 0.9215 | 1.092 | us | <= 20 | extraction |
+| startup_vocm_late | 0.9185 | 0.9185 | 1.087 | us | <= 20 | extraction |
 | saturation_margin | 104.8 | 118.8 | 130.6 | mV | >= 50 | extraction |
-| output_offset | -10.89 | -1.236 (mean, with mean -+ 3 sigma as min and max) | 8.417 | mV | -15 to 15 | extraction |
-| output_cm_error | -13.01 | -1.817 (mean, with mean -+ 3 sigma as min and max) | 9.371 | mV | -20 to 20 | extraction |
-| overdrive_recovery | 0.1211 | 0.1411 | 0.1609 | us | <= 1 | extraction |
-| settled_cm_error | -2.098 | -0.2074 | 2.499 | mV | -10 to 10 | extraction |
+| output_offset | -10.91 | -1.383 (mean, with mean -+ 3 sigma as min and max) | 8.147 | mV | -15 to 15 | extraction |
+| output_cm_error | -13.25 | -0.2074 (mean, with mean -+ 3 sigma as min and max) | 12.84 | mV | -20 to 20 | extraction |
+| overdrive_recovery | 0.1194 | 0.1398 | 0.1574 | us | <= 1 | extraction |
+| settled_cm_error | -2.098 | -0.2073 | 2.499 | mV | -10 to 10 | extraction |
 | cm_shift_100khz | -2.434 | -0.6649 | 1.532 | mV | -5 to 5 | extraction |
-| cm_ripple_100khz | 0.4615 | 0.982 | 1.56 | mV | <= 10 | extraction |
-| cm_shift_1mhz | -2.432 | -0.6615 | 1.537 | mV | -5 to 5 | extraction |
-| cm_ripple_1mhz | 0.4727 | 0.9567 | 1.579 | mV | <= 10 | extraction |
-| model_bandwidth | 12.88 | 17.27 | 22.97 | MHz | >= 10 | model |
+| cm_ripple_100khz | 0.4617 | 0.982 | 1.56 | mV | <= 10 | extraction |
+| cm_shift_1mhz | -2.432 | -0.6614 | 1.537 | mV | -5 to 5 | extraction |
+| cm_ripple_1mhz | 0.4737 | 0.9584 | 1.578 | mV | <= 10 | extraction |
+| model_bandwidth | 12.77 | 17.17 | 22.92 | MHz | >= 10 | model |
 | model_gain | 3.969 | 3.979 | 3.986 | V/V | 3.92 to 4.08 | model |
 | stress_cm_error | 1.042 | 3.04 | 5.552 | mV | -10 to 10 | schematic with sa, sb and sd from the layout |
-| stress_offset | -4.356e-09 | 3.714e-09 | 3.714e-09 | mV | -3 to 3 | schematic with sa, sb and sd from the layout |
-| settling_001 | 111.9 | 137.6 | 145.1 | ns | <= 150 | extraction |
-| psrr_dm_1mhz | -88.22 | -66.51 (median of 30 samples) | -53.8 | dB | <= -50 | extraction |
-| bandwidth_x2 | 11.07 | 15.17 | 20.93 | MHz | >= 10 | extraction |
-| bandwidth_x8 | 16.33 | 21.88 | 28.88 | MHz | >= 10 | extraction |
-| hd3_x2 | -106.9 | -104.4 | -99.85 | dBc | <= -60 | extraction |
-| hd3_x8 | -83.93 | -81.03 | -79.66 | dBc | <= -60 | extraction |
+| stress_offset | -3.193e-09 | -8.031e-10 | 1.713e-09 | mV | -3 to 3 | schematic with sa, sb and sd from the layout |
+| settling_001 | 111.5 | 134.1 | 146.1 | ns | <= 150 | extraction |
+| psrr_dm_1mhz | -99.04 | -60.89 (median of 30 samples) | -52.63 | dB | <= -50 | extraction |
+| bandwidth_x2 | 10.88 | 14.93 | 20.65 | MHz | >= 10 | extraction |
+| bandwidth_x8 | 16.32 | 22.06 | 29.41 | MHz | >= 10 | extraction |
+| hd3_x2 | -108 | -105.1 | -98.92 | dBc | <= -60 | extraction |
+| hd3_x8 | -99.64 | -96.1 | -91.61 | dBc | <= -60 | extraction |
 | noise_x2 | 18.67 | 21.98 | 25.89 | nV/rtHz | <= 28 | extraction |
-| noise_x8 | 10.08 | 11.8 | 13.89 | nV/rtHz | <= 20 | extraction |
-| settled_cm_error_x2 | -1.961 | -0.2022 | 2.334 | mV | -10 to 10 | extraction |
-| settled_cm_error_x8 | -3.086 | 0.2482 | 3.277 | mV | -10 to 10 | extraction |
+| noise_x8 | 10.08 | 11.8 | 13.88 | nV/rtHz | <= 20 | extraction |
+| settled_cm_error_x2 | -1.961 | -0.2021 | 2.335 | mV | -10 to 10 | extraction |
+| settled_cm_error_x8 | -3.152 | 0.1986 | 3.226 | mV | -10 to 10 | extraction |
 | saturation_margin_x2 | 104.8 | 118.8 | 130.6 | mV | >= 50 | extraction |
 | saturation_margin_x8 | 104.8 | 118.8 | 130.6 | mV | >= 50 | extraction |
+| settling_001_x2 | 87.79 | 111.1 | 123.5 | ns | <= 150 | extraction |
+| settling_001_x8 | 86.22 | 90.01 | 114.9 | ns | <= 150 | extraction |
+| settling_after_change | 111.5 | 134.3 | 146.2 | ns | <= 150 | extraction |
+| gain_change_cm | 18.49 | 19.71 | 25.97 | mV | <= 50 | extraction, with the RTL in Icarus |
+| switch_gmin_shift | 4.364e-05 | 4.645e-05 | 1.191 | mV | <= 10 | extraction |
+| switch_junction_forward | 0.06597 | 1.036 (tt, worst of its sweep) | 4.112 | mV | <= 50 | extraction |
 
 <!-- end of results -->
 
 The drawn cell has its own configuration, signoff/fda_stage1.toml: Magic's full DRC rules and the kit's KLayout deck find no error, LVS matches, its differential transconductance into stage-2 gates is 3.72 mS at worst (ss_hot, limit 3.0 mS), and both planted faults on it fail LVS. Its run ends in SIGNOFF PASS.
 
-The amplifier's run ends in SIGNOFF PASS: every locked row and every project row at x2, x4 and x8 is met at the five corners, and the gain control logic's rows (its testbench and reset test in Icarus, its slack, routing and GDS checks through the kit's stock OpenROAD flow) and the gain change with the logic acting in the transistor run are met too. Three planted faults are caught: every Miller capacitor segment drawn twice as large, which the refitted model's bandwidth row catches; the x4 and x8 tap buffers swapped in fda_feedback, which gain_x8 catches; and the old tap opened before the new one closes in the logic, which logic_bench catches. signoff/pending holds three items of the project's own, none of them a row that fails: the extraction's missing length-of-diffusion parameters (a 'tool:' row), the CM shift at full swing with that stress on the schematic, and fda_stage2, which is not drawn yet. The output CM deviation from vocm during a gain change is printed by the gain_step bench (49.3 mV at tt, 73.7 mV at ff_cold) and has no row yet: it comes from the charge of the off feedforward capacitors, whose switch network is the next part repaired.
+The amplifier's run ends in SIGNOFF PASS: every locked row and every project row at x2, x4 and x8 is met at the five corners, and the gain control logic's rows (its testbench and reset test in Icarus, its slack, routing and GDS checks through the kit's stock OpenROAD flow) and the gain change with the logic acting in the transistor run are met too. Three planted faults are caught: every Miller capacitor segment drawn twice as large, which the refitted model's bandwidth row catches; the x4 and x8 tap buffers swapped in fda_feedback, which gain_x8 catches; and the old tap opened before the new one closes in the logic, which logic_bench catches. signoff/pending holds three items of the project's own, none of them a row that fails: the extraction's missing length-of-diffusion parameters (a 'tool:' row), the CM shift at full swing with that stress on the schematic, and fda_stage2, which is not drawn yet. The switch networks of the gain step hold every node through a conducting device in both states, and project rows hold what that takes at the five corners: 0.01% settling at x2 and x8 and right after a change from x2 to x4, on holds of 2 us (150 ns), the output CM during a gain change (50 mV), and the largest move of any node between operating points at gmin 1e-12 and 1e-15 (10 mV).
 
 ## Running it
 
@@ -141,6 +147,6 @@ make sim      # every bench once at the typical corner: figures, and the rows no
 make check    # measurement tests, then signoff run on each configuration and the pending list
 ```
 
-Both first install the Python packages in requirements.txt with pip and run `make build`, which draws fda_stage1 (build/gds/fda_stage1.gds and doc/plots/fda_stage1_layout.png), compiles the Verilog-A model (build/model/fda_core.osdi) and the gain control logic for Icarus (build/logic/fda_gain_control.vvp), and reads the configurations. `make sim` prints each run's figures and every row that is not met at that corner. The decks take the gain code as `.param gain` (2, 4 or 8, 4 by default). `make sim` fails only when signoff cannot run a bench. `make check` is what CI runs, after .ci/run has installed make and patch with apt and requirements.txt with pip and found the tools below. On 8 cores the whole of .ci/run took 7 min 32 s on a clean clone of the design as it stands here, with HOME set to an empty folder (Magic crashed in `make sim` with HOME unset): the amplifier's rows 361 s, its three planted faults 63 s, and the drawn cell's checks about 20 s. `make sim` took 4 min 34 s on another clone before the gain_step, logic and flow benches were added, and was not timed since. The amplifier's signoff run of the results table took 8 min 7 s, the gain_step bench about 48 s a corner. `make signoff` runs the amplifier's signoff alone, and `make CORNER=ss_hot sim` runs the benches at another corner. `make flow` takes the gain control logic through the kit's stock OpenROAD flow on its own (about 75 s), with its GDS and reports under build/flow. After `make signoff`, `make characteristics`, `make model-table` and `make results` write doc/characteristics.rst with this README's results table, doc/model.rst and doc/results.rst. The longer runs, whose results are kept in doc/, are `make crossings` (every bench at the 17 crossings and every gain code that a row holds, about 14 minutes), `make compare` (schematic against extraction), `make long-runs` (the model's long-record spectra, HD3 against amplitude and frequency, and HD2 under 30 mismatch refits, about 15 minutes, doc/long_runs.rst; `make model-spectra`, `make model-hd3` and `make model-hd2-mismatch` run one part each), `make pair-noise`, `make hd3-ss-hot` and `make plots`. The targets that plot (`make plots`, `make model-hd3` and `make long-runs`) install Matplotlib with pip first. `make settle-psrr` runs the settle bench at the five corners and the psrr bench over 30 mismatch samples at tt and without mismatch at the five corners, and writes doc/settling.rst and doc/supply_rejection.rst. `make load-range` runs the ac and stb_dm benches with 1 to 5 pF on each output at the five corners and writes doc/load_range.rst. `make output-range` runs the hd3 bench from 0.8 to 2 Vpp at the five corners and writes doc/output_range.rst.
+Both first install the Python packages in requirements.txt with pip and run `make build`, which draws fda_stage1 (build/gds/fda_stage1.gds and doc/plots/fda_stage1_layout.png), compiles the Verilog-A model (build/model/fda_core.osdi) and the gain control logic for Icarus (build/logic/fda_gain_control.vvp), and reads the configurations. `make sim` prints each run's figures and every row that is not met at that corner. The decks take the gain code as `.param gain` (2, 4 or 8, 4 by default). `make sim` fails only when signoff cannot run a bench. `make check` is what CI runs, after .ci/run has installed make and patch with apt and requirements.txt with pip and found the tools below. On 8 cores the whole of .ci/run took 7 min 32 s on a clean clone of the design as it stands here, with HOME set to an empty folder (Magic crashed in `make sim` with HOME unset): the amplifier's rows 361 s, its three planted faults 63 s, and the drawn cell's checks about 20 s. `make sim` took 4 min 34 s on another clone before the gain_step, logic and flow benches were added, and was not timed since. The amplifier's signoff run of the results table took 8 min 7 s, the gain_step bench about 48 s a corner. `make signoff` runs the amplifier's signoff alone, and `make CORNER=ss_hot sim` runs the benches at another corner. `make flow` takes the gain control logic through the kit's stock OpenROAD flow on its own (about 75 s), with its GDS and reports under build/flow. After `make signoff`, `make characteristics`, `make model-table` and `make results` write doc/characteristics.rst with this README's results table, doc/model.rst and doc/results.rst. The longer runs, whose results are kept in doc/, are `make crossings` (every bench at the 17 crossings and every gain code that a row holds, about 26 minutes on 8 cores), `make compare` (schematic against extraction), `make long-runs` (the model's long-record spectra, HD3 against amplitude and frequency, and HD2 under 30 mismatch refits, about 15 minutes, doc/long_runs.rst; `make model-spectra`, `make model-hd3` and `make model-hd2-mismatch` run one part each), `make pair-noise`, `make hd3-ss-hot` and `make plots`. The targets that plot (`make plots`, `make model-hd3` and `make long-runs`) install Matplotlib with pip first. `make settle-psrr` runs the settle bench at the five corners and the psrr bench over 30 mismatch samples at tt and without mismatch at the five corners, and writes doc/settling.rst and doc/supply_rejection.rst. `make load-range` runs the ac and stb_dm benches with 1 to 5 pF on each output at the five corners and writes doc/load_range.rst. `make output-range` runs the hd3 bench from 0.8 to 2 Vpp at the five corners and writes doc/output_range.rst.
 
 The project needs ngspice 45 with the sky130A kit under $PDK_ROOT, OpenVAF for the model, Magic, Netgen and KLayout for the drawn cell, Icarus Verilog 13 for the logic (also inside ngspice's d_cosim), the OpenROAD flow scripts under $FLOW_HOME with Yosys and OpenROAD for the logic's flow, Python 3 with pip, through which the make targets install NumPy, pytest and the klayout module (requirements.txt) and Matplotlib for the plots, and `signoff`, the sign-off command installed on this machine. signoff runs the benches at each corner and mismatch sample, checks the drawn cell, holds every figure to the specification's limits and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
