@@ -147,6 +147,6 @@ make sim      # every bench once at the typical corner: figures, and the rows no
 make check    # measurement tests, then signoff run on each configuration and the pending list
 ```
 
-Both first install the Python packages in requirements.txt with pip and run `make build`, which draws fda_stage1 (build/gds/fda_stage1.gds and doc/plots/fda_stage1_layout.png), compiles the Verilog-A model (build/model/fda_core.osdi) and the gain control logic for Icarus (build/logic/fda_gain_control.vvp), and reads the configurations. `make sim` prints each run's figures and every row that is not met at that corner. The decks take the gain code as `.param gain` (2, 4 or 8, 4 by default). `make sim` fails only when signoff cannot run a bench. `make check` is what CI runs, after .ci/run has installed make and patch with apt and requirements.txt with pip and found the tools below. On 8 cores the whole of .ci/run took 7 min 32 s on a clean clone of the design as it stands here, with HOME set to an empty folder (Magic crashed in `make sim` with HOME unset): the amplifier's rows 361 s, its three planted faults 63 s, and the drawn cell's checks about 20 s. `make sim` took 4 min 34 s on another clone before the gain_step, logic and flow benches were added, and was not timed since. The amplifier's signoff run of the results table took 8 min 7 s, the gain_step bench about 48 s a corner. `make signoff` runs the amplifier's signoff alone, and `make CORNER=ss_hot sim` runs the benches at another corner. `make flow` takes the gain control logic through the kit's stock OpenROAD flow on its own (about 75 s), with its GDS and reports under build/flow. After `make signoff`, `make characteristics`, `make model-table` and `make results` write doc/characteristics.rst with this README's results table, doc/model.rst and doc/results.rst. The longer runs, whose results are kept in doc/, are `make crossings` (every bench at the 17 crossings and every gain code that a row holds, about 26 minutes on 8 cores), `make compare` (schematic against extraction), `make long-runs` (the model's long-record spectra, HD3 against amplitude and frequency, and HD2 under 30 mismatch refits, about 15 minutes, doc/long_runs.rst; `make model-spectra`, `make model-hd3` and `make model-hd2-mismatch` run one part each), `make pair-noise`, `make hd3-ss-hot` and `make plots`. The targets that plot (`make plots`, `make model-hd3` and `make long-runs`) install Matplotlib with pip first. `make settle-psrr` runs the settle bench at the five corners and the psrr bench over 30 mismatch samples at tt and without mismatch at the five corners, and writes doc/settling.rst and doc/supply_rejection.rst. `make load-range` runs the ac and stb_dm benches with 1 to 5 pF on each output at the five corners and writes doc/load_range.rst. `make output-range` runs the hd3 bench from 0.8 to 2 Vpp at the five corners and writes doc/output_range.rst.
+Both first install the Python packages in requirements.txt with pip and run `make build`, which draws fda_stage1 (build/gds/fda_stage1.gds and doc/plots/fda_stage1_layout.png), compiles the Verilog-A model (build/model/fda_core.osdi) and the gain control logic for Icarus (build/logic/fda_gain_control.vvp), and reads the configurations. `make sim` prints each run's figures and every row that is not met at that corner. The decks take the gain code as `.param gain` (2, 4 or 8, 4 by default). `make sim` fails only when signoff cannot run a bench. `make check` is what CI runs, after .ci/run has installed make and patch with apt and requirements.txt with pip and found the tools below. On 8 cores the whole of .ci/run took 10 min 37 s on a clean clone of the design as it stands here, with HOME set to an empty folder (Magic crashed in `make sim` with HOME unset): the amplifier's rows 522 s, its three planted faults 87 s, and the drawn cell's checks about 20 s. `make sim` took 4 min 34 s on another clone before the gain_step, logic and flow benches were added, and was not timed since. The amplifier's signoff run of the results table took 12 min 0 s, the gain_step bench about 78 s a corner and the settle bench, on holds of 2 us, about 40 s a run. `make signoff` runs the amplifier's signoff alone, and `make CORNER=ss_hot sim` runs the benches at another corner. `make flow` takes the gain control logic through the kit's stock OpenROAD flow on its own (about 75 s), with its GDS and reports under build/flow. After `make signoff`, `make characteristics`, `make model-table` and `make results` write doc/characteristics.rst with this README's results table, doc/model.rst and doc/results.rst. The longer runs, whose results are kept in doc/, are `make crossings` (every bench at the 17 crossings and every gain code that a row holds, about 26 minutes on 8 cores), `make compare` (schematic against extraction), `make long-runs` (the model's long-record spectra, HD3 against amplitude and frequency, and HD2 under 30 mismatch refits, about 15 minutes, doc/long_runs.rst; `make model-spectra`, `make model-hd3` and `make model-hd2-mismatch` run one part each), `make pair-noise`, `make hd3-ss-hot` and `make plots`. The targets that plot (`make plots`, `make model-hd3` and `make long-runs`) install Matplotlib with pip first. `make settle-psrr` runs the settle bench at the five corners and the psrr bench over 30 mismatch samples at tt and without mismatch at the five corners, and writes doc/settling.rst and doc/supply_rejection.rst. `make load-range` runs the ac and stb_dm benches with 1 to 5 pF on each output at the five corners and writes doc/load_range.rst. `make output-range` runs the hd3 bench from 0.8 to 2 Vpp at the five corners and writes doc/output_range.rst.
 
 The project needs ngspice 45 with the sky130A kit under $PDK_ROOT, OpenVAF for the model, Magic, Netgen and KLayout for the drawn cell, Icarus Verilog 13 for the logic (also inside ngspice's d_cosim), the OpenROAD flow scripts under $FLOW_HOME with Yosys and OpenROAD for the logic's flow, Python 3 with pip, through which the make targets install NumPy, pytest and the klayout module (requirements.txt) and Matplotlib for the plots, and `signoff`, the sign-off command installed on this machine. signoff runs the benches at each corner and mismatch sample, checks the drawn cell, holds every figure to the specification's limits and prints a verdict as its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
