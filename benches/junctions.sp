@@ -20,30 +20,19 @@ Esn sn cm sp cm -1
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(xdut.xfeedback.k8p) v(xdut.xfeedback.t8p) v(xdut.xfeedback.c8p) v(xdut.xfeedback.k4p)
-+ v(xdut.xfeedback.t4p) v(xdut.xfeedback.c4p) v(xdut.xfeedback.k2p) v(xdut.xfeedback.t2p)
-+ v(xdut.xfeedback.c2p) v(xdut.inn) v(xdut.xcore.xstage2.b1p) v(xdut.xcore.xstage2.r1p)
-+ v(xdut.xcore.xstage2.z1p) v(xdut.xcore.xstage2.b2p) v(xdut.xcore.xstage2.m2p)
-+ v(xdut.xcore.xstage2.w1p) v(xdut.xfeedback.k8n) v(xdut.xfeedback.t8n)
-+ v(xdut.xfeedback.c8n) v(xdut.xfeedback.k4n) v(xdut.xfeedback.t4n) v(xdut.xfeedback.c4n)
-+ v(xdut.xfeedback.k2n) v(xdut.xfeedback.t2n) v(xdut.xfeedback.c2n) v(xdut.inp)
-+ v(xdut.xcore.xstage2.b1n) v(xdut.xcore.xstage2.r1n) v(xdut.xcore.xstage2.z1n)
-+ v(xdut.xcore.xstage2.b2n) v(xdut.xcore.xstage2.m2n) v(xdut.xcore.xstage2.w1n) v(outp)
-+ v(outn) v(xdut.xcore.xstage2.ro1) v(xdut.xcore.xstage2.vh) v(xdut.xcore.xcmfb.da)
-+ v(xdut.xcore.xcmfb.db) v(xdut.xcore.xcmfb.dm) v(xdut.xcore.xcmfb.spill)
-+ v(xdut.xcore.xcmfb.sink) v(xdut.xcore.cmc) v(vdd)
+set junction_nodes = ( xdut.xfeedback.k8p xdut.xfeedback.t8p xdut.xfeedback.c8p xdut.xfeedback.k4p
++ xdut.xfeedback.t4p xdut.xfeedback.c4p xdut.xfeedback.k2p xdut.xfeedback.t2p
++ xdut.xfeedback.c2p xdut.inn xdut.xcore.xstage2.b1p xdut.xcore.xstage2.r1p
++ xdut.xcore.xstage2.z1p xdut.xcore.xstage2.b2p xdut.xcore.xstage2.m2p
++ xdut.xcore.xstage2.w1p xdut.xfeedback.k8n xdut.xfeedback.t8n xdut.xfeedback.c8n
++ xdut.xfeedback.k4n xdut.xfeedback.t4n xdut.xfeedback.c4n xdut.xfeedback.k2n
++ xdut.xfeedback.t2n xdut.xfeedback.c2n xdut.inp xdut.xcore.xstage2.b1n
++ xdut.xcore.xstage2.r1n xdut.xcore.xstage2.z1n xdut.xcore.xstage2.b2n
++ xdut.xcore.xstage2.m2n xdut.xcore.xstage2.w1n outp outn xdut.xcore.xstage2.ro1
++ xdut.xcore.xstage2.vh xdut.xcore.xcmfb.da xdut.xcore.xcmfb.db xdut.xcore.xcmfb.dm
++ xdut.xcore.xcmfb.spill xdut.xcore.xcmfb.sink xdut.xcore.cmc vdd )
+save $junction_nodes
 tran 1n 3u 0 2n
-wrdata junctions.dat v(xdut.xfeedback.k8p) v(xdut.xfeedback.t8p) v(xdut.xfeedback.c8p) v(xdut.xfeedback.k4p)
-+ v(xdut.xfeedback.t4p) v(xdut.xfeedback.c4p) v(xdut.xfeedback.k2p) v(xdut.xfeedback.t2p)
-+ v(xdut.xfeedback.c2p) v(xdut.inn) v(xdut.xcore.xstage2.b1p) v(xdut.xcore.xstage2.r1p)
-+ v(xdut.xcore.xstage2.z1p) v(xdut.xcore.xstage2.b2p) v(xdut.xcore.xstage2.m2p)
-+ v(xdut.xcore.xstage2.w1p) v(xdut.xfeedback.k8n) v(xdut.xfeedback.t8n)
-+ v(xdut.xfeedback.c8n) v(xdut.xfeedback.k4n) v(xdut.xfeedback.t4n) v(xdut.xfeedback.c4n)
-+ v(xdut.xfeedback.k2n) v(xdut.xfeedback.t2n) v(xdut.xfeedback.c2n) v(xdut.inp)
-+ v(xdut.xcore.xstage2.b1n) v(xdut.xcore.xstage2.r1n) v(xdut.xcore.xstage2.z1n)
-+ v(xdut.xcore.xstage2.b2n) v(xdut.xcore.xstage2.m2n) v(xdut.xcore.xstage2.w1n) v(outp)
-+ v(outn) v(xdut.xcore.xstage2.ro1) v(xdut.xcore.xstage2.vh) v(xdut.xcore.xcmfb.da)
-+ v(xdut.xcore.xcmfb.db) v(xdut.xcore.xcmfb.dm) v(xdut.xcore.xcmfb.spill)
-+ v(xdut.xcore.xcmfb.sink) v(xdut.xcore.cmc) v(vdd)
+wrdata junctions.dat $junction_nodes
 .endc
 .end

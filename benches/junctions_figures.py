@@ -13,10 +13,6 @@ STAGE2 = "xdut.xcore.xstage2."
 CMFB = "xdut.xcore.xcmfb."
 
 
-def v(node):
-    return f"v({node})"
-
-
 def wells():
     """Each isolated well, its kind and the diffusions of the devices inside it."""
     found = {}
@@ -24,12 +20,11 @@ def wells():
         output = "outp" if side == "p" else "outn"
         for tap in "842":
             # Kelvin switch, Cf switch and the well's own tie
-            found[v(f"{FEEDBACK}k{tap}{side}")] = ("n", [v(f"{FEEDBACK}t{tap}{side}"), v(summing),
-                                                        v(f"{FEEDBACK}c{tap}{side}")])
+            found[f"{FEEDBACK}k{tap}{side}"] = ("n", [f"{FEEDBACK}t{tap}{side}", summing, f"{FEEDBACK}c{tap}{side}"])
         # segment switches and their wells' ties
-        found[v(f"{STAGE2}b1{side}")] = ("n", [v(f"{STAGE2}r1{side}"), v(f"{STAGE2}z1{side}")])
-        found[v(f"{STAGE2}b2{side}")] = ("n", [v(f"{STAGE2}w1{side}"), v(output), v(f"{STAGE2}m2{side}")])
-        found[v(f"{STAGE2}m2{side}")] = ("p", [v(f"{STAGE2}w1{side}"), v(output), v(f"{STAGE2}b2{side}")])
+        found[f"{STAGE2}b1{side}"] = ("n", [f"{STAGE2}r1{side}", f"{STAGE2}z1{side}"])
+        found[f"{STAGE2}b2{side}"] = ("n", [f"{STAGE2}w1{side}", output, f"{STAGE2}m2{side}"])
+        found[f"{STAGE2}m2{side}"] = ("p", [f"{STAGE2}w1{side}", output, f"{STAGE2}b2{side}"])
     return found
 
 
@@ -41,14 +36,16 @@ def rail_nodes():
         nodes += [f"{FEEDBACK}c{tap}{side}" for tap in "842"]
         nodes += [f"{STAGE2}{name}{side}" for name in ("b1", "b2", "m2", "z1", "w1")]
     nodes += [f"{CMFB}{name}" for name in ("da", "db", "dm", "spill", "sink")] + ["xdut.xcore.cmc"]
-    return [v(node) for node in nodes]
+    return nodes
 
 
 def main(argv=None):
-    wanted = sorted(set(name for body, (kind, diffusions) in wells().items() for name in [body, *diffusions])
-                    | set(rail_nodes()) | {"v(vdd)"})
-    record = wrdata.read(cli.run_folder() / "junctions.dat", wanted, complex_data=False)
-    where, volts = junctions.worst_junction(record, wells(), rail_nodes(), "v(vdd)")
+    bodies, rails = wells(), rail_nodes()
+    wanted = {"vdd", *rails}
+    for body, (kind, diffusions) in bodies.items():
+        wanted.update([body, *diffusions])
+    record = wrdata.read(cli.run_folder() / "junctions.dat", sorted(wanted), complex_data=False)
+    where, volts = junctions.worst_junction(record, bodies, rails, "vdd")
     print(f"largest forward bias at {where}")
     cli.report({"forward_mv": volts * 1e3})
 
