@@ -202,3 +202,8 @@ The design plan was reviewed twice by reading it against the requirements, the f
      - minor
      - Left as it is, because the CM excursion row holds with room.
      - gain_change_cm (gain_step bench, run), as row 34. Read from the same gain_step records, the output CM moves by 18.5 to 26.0 mV within 150 ns of cc_on falling and by 13.2 to 20.3 mV within 150 ns of it rising, over the five corners, and the falling edge gives the largest departure of every run.
+   * - 39
+     - With fda_stage1's diffusion stress, the settled CM error at x8 exceeds 10 mV at fs, 85 C, 1.71 V, R and C high.
+     - serious
+     - None yet; stress_cm_error_x8 stands in signoff/pending.
+     - Not run: the stress bench runs x4 only.

@@ -136,7 +136,7 @@ Every row of `signoff run signoff/fda.toml` of 2026-12-25, least, typical and gr
 
 The drawn cell has its own configuration, signoff/fda_stage1.toml: Magic's full DRC rules and the kit's KLayout deck find no error, LVS matches, its differential transconductance into stage-2 gates is 3.72 mS at worst (ss_hot, limit 3.0 mS), and both planted faults on it fail LVS. Its run ends in SIGNOFF PASS.
 
-The amplifier's run ends in SIGNOFF PASS: every locked row and every project row at x2, x4 and x8 is met at the five corners, and the gain control logic's rows (its testbench and reset test in Icarus, its slack, routing and GDS checks through the kit's stock OpenROAD flow) and the gain change with the logic acting in the transistor run are met too. Three planted faults are caught: every Miller capacitor segment drawn twice as large, which the refitted model's bandwidth row catches; the x4 and x8 tap buffers swapped in fda_feedback, which gain_x8 catches; and the old tap opened before the new one closes in the logic, which logic_bench catches. signoff/pending holds three items of the project's own, none of them a row that fails: the extraction's missing length-of-diffusion parameters (a 'tool:' row), the CM shift at full swing with that stress on the schematic, and fda_stage2, which is not drawn yet. The switch networks of the gain step hold every node through a conducting device in both states, and project rows hold what that takes at the five corners: 0.01% settling at x2 and x8 and right after a change from x2 to x4, on holds of 2 us (150 ns), the output CM during a gain change (50 mV), and the largest move of any node between operating points at gmin 1e-12 and 1e-15 (10 mV).
+The amplifier's run ends in SIGNOFF PASS: every locked row and every project row at x2, x4 and x8 is met at the five corners, and the gain control logic's rows (its testbench and reset test in Icarus, its slack, routing and GDS checks through the kit's stock OpenROAD flow) and the gain change with the logic acting in the transistor run are met too. Three planted faults are caught: every Miller capacitor segment drawn twice as large, which the refitted model's bandwidth row catches; the x4 and x8 tap buffers swapped in fda_feedback, which gain_x8 catches; and the old tap opened before the new one closes in the logic, which logic_bench catches. signoff/pending holds four items of the project's own, none of them a row that fails in the run: the extraction's missing length-of-diffusion parameters (a 'tool:' row), the CM shift at full swing with that stress on the schematic, the settled CM error at x8 with that stress, which goes over the project's 10 mV at one crossing and which no bench runs, and fda_stage2, which is not drawn yet. The switch networks of the gain step hold every node through a conducting device in both states, and project rows hold what that takes at the five corners: 0.01% settling at x2 and x8 and right after a change from x2 to x4, on holds of 2 us (150 ns), the output CM during a gain change (50 mV), and the largest move of any node between operating points at gmin 1e-12 and 1e-15 (10 mV).
 
 ## Running it
 
